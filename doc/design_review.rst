@@ -1,0 +1,293 @@
+Design review
+=============
+
+The architecture plan was reviewed before any design work, in two rounds.
+The first round looked for failures in ordinary operation, in limits and mode
+changes, and in the budgets, and left eleven findings (R1 to R11). The second
+round covered the move from a Thevenin driver to current-source driver models
+and left four more (R12 to R15). Every fix below is in the plan, and no
+requirement was eased.
+
+Each row gives the failing case with the figures of the design review's own
+runs, its severity, the fix that the plan took, and the test or run that
+covers it. Only R3 and R10 have their tests in this landing. Every other row
+stands on ``signoff/pending`` under the key in its last column, so each
+signoff run prints it until its test is built.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R1
+     - sg13g2_IOPadIn at tt with 48 fF on p2c. A 0.6 ns (10/90) rising pad
+       slew aborts at 1.23 ns and 1.2 ns aborts at 1.40 ns, while 0.24 and
+       2.4 ns crawl. A diode model override placed after the kit's ``.lib``
+       lines is ignored ("redefinition of .subckt dantenna, ignored"), which
+       is where signoff's ``spice.include`` puts it.
+     - high
+     - A generated IOPadIn netlist with ``.global sub!`` and renamed diode
+       subcircuits without ``tt``, used by every IO deck, every ngspice
+       comparison and signoff's ``[[cell]] netlist`` key. The watchdog turns
+       a crawl into a failed run.
+     - Test not built yet (the failing rising and falling pad edges finish,
+       and signoff runs IOPadIn). Pending as ``plan:review:R1``.
+   * - R2
+     - sg13g2_buf_8 into 1 mm of Metal2 (0.1 fF/um) gives 25.8 ps by Elmore,
+       23.8 ps in OpenSTA and 26.6 ps in ngspice, and at 3 mm 209, 184 and
+       203 ps. With neighbours at 0.21 um, Elmore misses ngspice by 5.9% on
+       1 mm from buf_8 and by 7.7% on 2 mm from IOPadIn.
+     - high
+     - The base delay (Ceff, ramp through one pole) is held to OpenSTA on
+       arrival and slew at each receiver pin. The delay compared with ngspice
+       comes from the network solve.
+     - Test not built yet (OpenSTA comparison at 1 and 3 mm, long nets in
+       the CI sample). Pending as ``plan:review:R2``.
+   * - R3
+     - sg13g2_a21oi_1 B1 cell_rise between slews 1.26 and 2.51 ns and loads
+       1 and 23.4 fF. Every edge midpoint passes and the cell centre errs by
+       7.1% (1.42 times the bound). The IOPadIn max_capacitance is 0.51 to
+       1.28 pF, while Ceff reaches 297 fF at 1.5 mm and the kit index stops
+       at 0.24 pF.
+     - high
+     - Refine at edge midpoints and at cell centres to 1.5% or 0.6 ps.
+       IOPadIn's load axis reaches the written max_capacitance, and a load
+       past the table is an error.
+     - ``tests/test_table.py::test_refine_adds_point_for_failing_cell_centre``
+       and signoff's between-point arcs on both cells. The IOPadIn load axis
+       comes with ``plan:drivers:iopadin``.
+   * - R4
+     - A victim held low by IOPadIn's pull-down on 1 mm of Metal2 with both
+       neighbours rising (236 fF coupling, 150 ps ramps). The nonlinear peak
+       is 345 mV against 426 mV, still rising after five chord iterations
+       (with an assumed I-V).
+     - high
+     - The held driver is a nonlinear one-node element from its I-V table,
+       solved by Newton inside each time step. The glitch is one transient
+       with all aggressors.
+     - Test not built yet (a held-low net with a peak of at least 0.45 V in
+       the CI sample). Pending as ``plan:review:R4``.
+   * - R5
+     - sg13g2_ebufn_2 at tt, 5.5 fF, TE_B slew 18.6 ps. The disable arc never
+       crosses 50% and its ``.meas`` fails. Enable with A=1 rests at 1.098 V
+       and never crosses, and enable with A=0 starts at mid-rail.
+     - high
+     - The enable deck holds Z at the opposite rail until 100 ps before the
+       edge. The disable deck measures a 10% change against a pull resistor,
+       and our own playback covers the disable arcs.
+     - Test not built yet (one per three-state arc kind, playback of the
+       disable arcs). Pending as ``plan:review:R5``.
+   * - R6
+     - Pad slew 0.5 ns at tt, 300 um to RESET_B and sg13g2_buf_1. OpenSTA
+       gives 0.0943 ns at p2c and 0.0737 ns at buf_1/A. Left in 10/90 terms
+       the slew is 28% high and moves buf_1 A to X from 70 to about 81 ps.
+     - high
+     - Slews travel as waveforms and are expressed in each pin's library
+       thresholds.
+     - Test not built yet (IOPadIn into buf_1 against
+       ``report_checks -fields slew``). Pending as ``plan:review:R6``.
+   * - R7
+     - ss, 3 mm of Metal2. The single 88 mohm/sq gives 1320 ohm against
+       1545 ohm in the high-R style, coupling is 10.6% higher in the high-C
+       style, and the pattern rules have a nominal style only.
+     - high
+     - Scale the pattern rules by the Magic rules' hrhc/nominal and
+       lrlc/nominal ratios for sheet R, via R and each capacitance kind, and
+       write one SPEF per corner.
+     - Test not built yet (the ss SPEF of a fixed net lies above tt by those
+       factors). Pending as ``plan:review:R7``.
+   * - R8
+     - sg13g2_dfrbp_1 at tt with RESET_B high. D swept from 0 to 1.2 V and
+       back leaves Q fixed with CLK low or high, so the D pin has no transfer
+       curve.
+     - medium
+     - A flop's data-pin threshold is found by capture, bisecting the D
+       level at which one clock pulse flips the stored state.
+     - Test not built yet (D threshold of dfrbp_1 in both stored states).
+       Pending as ``plan:review:R8``.
+   * - R9
+     - OpenSTA with the SDF and no SPEF times the p2c rise at 71.1 ps instead
+       of 95.8 ps. buf_1 A to X is 70 ps into 0 fF and 139 ps into 23.4 fF,
+       and the net record does not know that load.
+     - medium
+     - Every driver's IOPATH is written. A receiver's IOPATH is written only
+       when its output load is given.
+     - Test not built yet (OpenSTA read-back with and without the SPEF).
+       Pending as ``plan:review:R9``.
+   * - R10
+     - A three-aggressor deck with the kit's diode cards crept at about 1 fs
+       per progress line after 0.29 ns and was stopped at 120 s.
+     - medium
+     - A per-run watchdog at twenty times its deck family's median makes a
+       failed run that names the deck and point. Every CI step has a budget
+       row, each to be measured once.
+     - ``tests/test_runner.py::test_watchdog_fails_stalled_deck``. The
+       characterisation times are measured in ``doc/results.md``, and the
+       other budget rows are measured as their steps are built.
+   * - R11
+     - 304 nodes, 0.5 ps step, 1 ns window and at least 12 solves take at
+       least 0.33 s for the smallest net and about 2.6 s for this one, at
+       13.6 to 108 us per numpy step. The 50 ms claim cannot hold.
+     - medium
+     - A budget of one second per search, measured by a benchmark and
+       reported as a ratio to the ngspice run of the same net. The linear
+       part is reduced before it is integrated.
+     - Benchmark not built yet. Pending as ``plan:review:R11``.
+
+Second round
+------------
+
+After the first round, a Thevenin driver model missed the delay with
+crosstalk by 20 to 24% at the worst alignment (sg13g2_buf_1, sg13g2_buf_2 and
+sg13g2_buf_8 victims beside a sg13g2_buf_8 aggressor at tt, from the design
+review's second round). The calculator moved to current-source driver models
+with nonlinear transients, and the changed parts were reviewed once more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R12
+     - Three aggressors, 192 coarse alignments per batch at 0.53 ms per step
+       over 2,000 steps, then 36 sequential golden-section transients per
+       search. That is about 60 s per net against 1 s.
+     - high
+     - Every search stage is a batch (coarse grid, then two batched fine
+       grids of 16 points). The time loop moves to compiled code if the
+       benchmark still misses.
+     - Benchmark not built yet. Pending as ``plan:review:R12``.
+   * - R13
+     - sg13g2_buf_8 held low on 1 mm between two falling buf_8 neighbours
+       reaches -0.135 V at the driver and -0.416 V at the receiver. Its
+       pull-down carries 2.58 mA at -0.3 V against 1.59 mA at +0.3 V, and the
+       holding I-V stopped at the rail.
+     - medium
+     - Every current table spans -vdd/2 to 1.5 vdd, and a voltage outside it
+       is an error.
+     - Test not built yet (a held-low net with an undershoot, and a voltage
+       outside a table must fail). Pending as ``plan:review:R13``.
+   * - R14
+     - sg13g2_a21oi_1 at tt with Y forced to 0.6 V. The pull-down sinks
+       140 uA through A1 and A2 and 253 uA through B1, and the pull-up
+       sources 130 uA with A1 and A2 low and 97 uA with one of them high.
+       One current table per driver cannot hold both. We ran this again for
+       issue 7 case 3 (below) and got the same currents.
+     - medium
+     - The model is keyed by arc and side state and sits in the timing group
+       with its ``when``.
+     - Test not built yet (each a21oi_1 arc and side state gets its own
+       table). Pending as ``plan:review:R14``.
+   * - R15
+     - sg13g2_buf_1 on 1 mm. Half a percent of 1.33 ns allows 6.7 ps, while
+       the delta is under 40 ps with a 0.2 ps share.
+     - medium
+     - Reduced and full networks agree within 0.25% or 0.1 ps on the base
+       delay and on the delta at the worst coarse alignment. The reduction
+       step has its own share of the budget.
+     - Test not built yet (a net whose reduced order must be raised).
+       Pending as ``plan:review:R15``.
+
+Issue 7 cases
+-------------
+
+Issue 7 brought six more cases, found by reading the plan and the
+specification. We ran the shortest computation that would show each one. The
+decks, scripts and printed results are kept in ``doc/probes/issue7``, one
+folder per case. The parts they concern are not built yet. Each case that held
+is therefore a rule for its part, written into its row of ``signoff/pending``,
+and the rule must be met when that part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - case
+     - what the run showed
+     - severity
+     - rule
+     - status
+   * - 1
+     - A numpy model of three 100 mV triangular dips on a victim rising at
+       1 mV/ps (``case1/dips.py``). With the peaks together the last 50%
+       crossing reaches 299.9 ps. Coordinate ascent from peaks at 0 reaches
+       100.0, 166.5 and 210.5 ps in its three stages, 29.8% short, even with
+       each aggressor placed at its own optimum. With the plan's grids (64
+       coarse points, then two fine grids of 16 points over one coarse step
+       either side) it stops at 156.0 ps, 48.0% short.
+     - high
+     - The first batch also sweeps all aggressors together with their noise
+       peaks lined up, and the fine grids start from the better of the joint
+       and single points. The max and min delta of three-aggressor nets are
+       held to a joint alignment sweep in ngspice.
+     - Not built yet. Pending as ``plan:issue7:joint-alignment``.
+   * - 2
+     - A numpy model of one 200 mV dip (``case2/crossings.py``). With the
+       peak at 180 ps the victim crosses 50% at 0, 160.0 and 186.7 ps.
+       Maximised over the peak position, the first rising crossing reaches
+       133.3 ps and the last 199.7 ps, a third short. ngspice ``.meas`` on
+       the same waveform as a PWL source (``case2/meas.sp``, 600 ps offset)
+       gives 600.0 ps with ``rise=1`` and 786.7 ps with ``rise=last``.
+     - high
+     - The max delay is the last 50% crossing at the receiver and the min
+       delay the first, in the calculator and in every ngspice deck. A test
+       net crosses 50% more than once.
+     - Not built yet. Pending as ``plan:issue7:last-crossing``.
+   * - 3
+     - ngspice DC at tt, sg13g2_a21oi_1 with Y forced to 0.6 V
+       (``case3/deck.sp``). The pull-down sinks 253.3 uA through B1 in all
+       three of its side states and 139.8 uA through A1 and A2 (1.81 times).
+       The pull-up sources 129.6 uA with A1 and A2 low and 96.7 uA with
+       either one high (1.34 times). The glitch itself was not simulated.
+     - high
+     - Unless the net record names one, each aggressor takes the arc and side
+       state that gives the largest delta or glitch at the victim. A
+       sg13g2_a21oi_1 aggressor is compared with ngspice in all its states.
+     - Not built yet. Pending as ``plan:issue7:strongest-aggressor``.
+   * - 4
+     - ngspice transient at tt, sg13g2_a21oi_1 B1 falling with a 0.0966 ns
+       (20/80) ramp into 23.4 fF (``case4/deck.sp``). Y rises after 154.5 ps
+       with A1 and A2 low, 192.9 ps with A2 high and 203.9 ps with A1 high.
+       An SDF min built on the slowest state starts 49.3 ps (24%) above the
+       fastest switching. Y falling is 105.4 to 105.9 ps in all three.
+     - medium
+     - The SDF min comes from the fastest allowed side state with its own
+       min delta and the max from the slowest with its own max delta, or one
+       IOPATH with COND is written per side state.
+     - Not built yet. Pending as ``plan:issue7:sdf-min-side-state``.
+   * - 5
+     - OpenSTA 3.1.0 on sg13g2_buf_8 driving two sg13g2_buf_1
+       (``case5/run.tcl``). The SDF holds a 200 ps IOPATH, 50 ps
+       INTERCONNECTs and zero receiver IOPATHs, with deltas of +100 and
+       -10 ps at u2 and +20 and -4 ps at u3. With the delta in both entries,
+       report_checks gives max 450 and 370 ps and min 230 and 236 ps, where
+       350, 270, 240 and 246 ps are right. With IOPATH at the base and each
+       delta in its own INTERCONNECT it gives the right four. Neither read
+       gave a warning.
+     - high
+     - IOPATH carries the base in all three values, and each receiver's
+       INTERCONNECT carries that receiver's whole delta. A read-back test
+       holds OpenSTA's min and max stage sums on a net with two receivers.
+     - Not built yet. Pending as ``plan:issue7:sdf-delta-once``.
+   * - 6
+     - ngspice at tt, sg13g2_dfrbp_1 storing 1 with RESET_B ramped from
+       1.2 V to 0 over 1 us (``case6/deck_clk*_d*.sp``). Q flips at
+       RESET_B = 0.5870 V with CLK low and 0.5864 V with CLK high, for D=1
+       and D=0 alike. The levels differ by 0.6 mV and the CLK-low level is
+       the higher one, nearer the inactive rail.
+     - none
+     - None. A deck with CLK low already gives the level nearest the
+       inactive rail at tt.
+     - Wrong at tt, so there is no pending row. The RESET_B threshold
+       stands under ``plan:noise:thresholds:dfrbp_1``.

@@ -1,0 +1,156 @@
+from bisect import bisect_right
+from dataclasses import dataclass
+
+import numpy as np
+
+# Interpolation may take a third of the end-to-end bound of 5 % or 2 ps.
+BOUND_FRACTION = 0.015
+BOUND_ABSOLUTE = 0.6e-12        # seconds
+MAX_ROUNDS = 6                  # refinement rounds after the start grid
+MAX_INDEX = 24                  # points per axis
+
+
+class TableError(ValueError):
+    pass
+
+
+class RefinementError(RuntimeError):
+    def __init__(self, message, worst):
+        super().__init__(message)
+        self.worst = worst      # (error in s, error as a fraction, point, quantity)
+
+
+def _bracket(index, value, axis):
+    if not index[0] <= value <= index[-1]:
+        raise TableError(f"{axis} {value:.6g} lies outside the table ({index[0]:.6g} to {index[-1]:.6g})")
+    position = min(bisect_right(index, value) - 1, len(index) - 2)
+    low, high = index[position], index[position + 1]
+    return position, (value - low) / (high - low)
+
+
+def bilinear(index_1, index_2, values, x, y):
+    """Bilinear lookup; a point beyond either axis is an error, never an extrapolation."""
+    try:
+        values = np.asarray(values, dtype=float)
+    except ValueError:
+        raise TableError("table rows differ in length") from None
+    if values.shape != (len(index_1), len(index_2)):
+        raise TableError(f"table is {values.shape}, index is {len(index_1)} by {len(index_2)}")
+    i, u = _bracket(index_1, x, "index_1 value")
+    j, v = _bracket(index_2, y, "index_2 value")
+    return ((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
+            + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+
+
+def within_bound(interpolated, simulated):
+    error = abs(interpolated - simulated)
+    return error <= BOUND_ABSOLUTE or error <= BOUND_FRACTION * abs(simulated)
+
+
+@dataclass
+class Grid:
+    index_1: list
+    index_2: list
+    values: dict        # (x, y) -> vector of quantities
+    rounds: int
+    added_1: list       # points added to each axis
+    added_2: list
+    checked: int        # check points simulated off the grid
+
+    def table(self, quantity):
+        return np.array([[self.values[(x, y)][quantity] for y in self.index_2] for x in self.index_1])
+
+
+def _midpoint(low, high):
+    # rounded as the Liberty writer prints it, so that the written index is the simulated one
+    return float(f"{0.5 * (low + high):.6g}")
+
+
+def check_points(index_1, index_2):
+    """Edge midpoints and cell centres as (point, kind, (i, j)) tuples. An edge_1 point lies
+    in interval i of axis 1 on grid line j of axis 2, an edge_2 point the other way round,
+    and a centre in interval i of axis 1 and j of axis 2."""
+    points = []
+    for i in range(len(index_1) - 1):
+        xm = _midpoint(index_1[i], index_1[i + 1])
+        for j, y in enumerate(index_2):
+            points.append(((xm, y), "edge_1", (i, j)))
+    for j in range(len(index_2) - 1):
+        ym = _midpoint(index_2[j], index_2[j + 1])
+        for i, x in enumerate(index_1):
+            points.append(((x, ym), "edge_2", (i, j)))
+    for i in range(len(index_1) - 1):
+        for j in range(len(index_2) - 1):
+            centre = (_midpoint(index_1[i], index_1[i + 1]), _midpoint(index_2[j], index_2[j + 1]))
+            points.append((centre, "centre", (i, j)))
+    return points
+
+
+def refine(simulate, index_1, index_2, quantities, max_rounds=MAX_ROUNDS, max_index=MAX_INDEX):
+    """Add points until bilinear interpolation meets the bound at every edge midpoint and
+    cell centre. simulate(points) returns {point: vector}; quantities lists the vector
+    entries that the bound applies to."""
+    index_1, index_2 = sorted(index_1), sorted(index_2)
+    start_1, start_2 = list(index_1), list(index_2)
+    values = {}
+    checked = set()
+
+    def fill(points):
+        missing = [point for point in points if point not in values]
+        if missing:
+            values.update(simulate(missing))
+
+    for round_number in range(max_rounds + 1):
+        grid = [(x, y) for x in index_1 for y in index_2]
+        probes = check_points(index_1, index_2)
+        fill(grid + [point for point, _, _ in probes])
+        checked.update(point for point, _, _ in probes)
+
+        tables = {quantity: np.array([[values[(x, y)][quantity] for y in index_2] for x in index_1])
+                  for quantity in quantities}
+        ratios = {}
+        worst = None
+        for point, kind, place in probes:
+            ratio = 0.0
+            for quantity in quantities:
+                interpolated = bilinear(index_1, index_2, tables[quantity], *point)
+                simulated = values[point][quantity]
+                error = abs(interpolated - simulated)
+                ratio = max(ratio, error / max(BOUND_ABSOLUTE, BOUND_FRACTION * abs(simulated)))
+                if within_bound(interpolated, simulated):
+                    continue
+                fraction = error / abs(simulated) if simulated else float("inf")
+                if worst is None or fraction > worst[1]:
+                    worst = (error, fraction, point, quantity)
+            ratios[(kind, place)] = ratio
+
+        # A failing edge midpoint splits its own interval. A failing cell centre whose
+        # intervals are not split already splits the axis whose edges of that cell err more,
+        # because splitting both would add whole rows where the other axis is straight.
+        new_1 = {i for (kind, (i, j)), ratio in ratios.items() if kind == "edge_1" and ratio > 1}
+        new_2 = {j for (kind, (i, j)), ratio in ratios.items() if kind == "edge_2" and ratio > 1}
+        for (kind, (i, j)), ratio in ratios.items():
+            if kind != "centre" or ratio <= 1 or i in new_1 or j in new_2:
+                continue
+            along_1 = max(ratios[("edge_1", (i, j))], ratios[("edge_1", (i, j + 1))])
+            along_2 = max(ratios[("edge_2", (i, j))], ratios[("edge_2", (i + 1, j))])
+            if along_1 >= along_2:
+                new_1.add(i)
+            else:
+                new_2.add(j)
+        new_1 = {_midpoint(index_1[i], index_1[i + 1]) for i in new_1}
+        new_2 = {_midpoint(index_2[j], index_2[j + 1]) for j in new_2}
+
+        if worst is None:
+            return Grid(index_1, index_2, {p: values[p] for p in grid}, round_number,
+                        sorted(set(index_1) - set(start_1)), sorted(set(index_2) - set(start_2)),
+                        len(checked - set(grid)))
+        error, fraction, point, quantity = worst
+        summary = (f"worst {error * 1e12:.3f} ps ({fraction * 100:.2f} %) at index point "
+                   f"({point[0]:.6g}, {point[1]:.6g}), quantity {quantity}")
+        if round_number == max_rounds:
+            raise RefinementError(f"interpolation bound not met after {max_rounds} rounds: {summary}", worst)
+        index_1 = sorted(set(index_1) | new_1)
+        index_2 = sorted(set(index_2) | new_2)
+        if len(index_1) > max_index or len(index_2) > max_index:
+            raise RefinementError(f"index would exceed {max_index} points: {summary}", worst)
