@@ -123,7 +123,6 @@ class HeaderFacts:
     nom_temperature: float
     nom_voltage: float
     operating_conditions: str
-    templates: dict                 # lu_table_template name -> (variables, indices)
 
     @property
     def slew_span_rise(self):
@@ -148,11 +147,14 @@ _PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k"
 
 def unit_scale(text, base):
     # "1ns" -> 1e-9 for base "s"; "pf" -> 1e-12 for base "f"
-    match = re.fullmatch(rf"\s*([0-9.eE+-]*)\s*([fpnumk]?){base}\s*", str(text), re.IGNORECASE)
+    match = re.fullmatch(rf"\s*([0-9.eE+-]*)\s*([fpnumk]?)(?i:{base})\s*", str(text))
     if not match:
         raise KitError(f"unit '{text}' is not a unit of {base}")
-    number = float(match.group(1)) if match.group(1) else 1.0
-    return number * _PREFIX[match.group(2).lower()]
+    try:
+        number = float(match.group(1)) if match.group(1) else 1.0
+    except ValueError:
+        raise KitError(f"unit '{text}' is not a unit of {base}") from None
+    return number * _PREFIX[match.group(2)]
 
 
 def _plain(value):
@@ -160,19 +162,6 @@ def _plain(value):
     if len(text) >= 2 and text[0] == text[-1] == '"':
         text = text[1:-1]
     return text
-
-
-def _number(group, name, path):
-    try:
-        value = group[name]
-    except KeyError:
-        value = None
-    if value is None:
-        raise KitError(f"{path}: header attribute '{name}' is missing")
-    try:
-        return float(_plain(value))
-    except ValueError:
-        raise KitError(f"{path}: header attribute '{name}' is not a number ({value})") from None
 
 
 def _text(group, name, path):
@@ -183,6 +172,14 @@ def _text(group, name, path):
     if value is None:
         raise KitError(f"{path}: header attribute '{name}' is missing")
     return _plain(value)
+
+
+def _number(group, name, path):
+    text = _text(group, name, path)
+    try:
+        return float(text)
+    except ValueError:
+        raise KitError(f"{path}: header attribute '{name}' is not a number ({text})") from None
 
 
 def _unit(group, name, path, base):
@@ -225,29 +222,6 @@ def header_facts(library, path="<library>"):
     if not conditions:
         raise KitError(f"{path}: header group 'operating_conditions' is missing")
 
-    templates = {}
-    for template in library.get_groups("lu_table_template"):
-        variables, indices = [], []
-        for number in (1, 2, 3):
-            try:
-                variable = template[f"variable_{number}"]
-            except KeyError:
-                variable = None
-            if variable is None:
-                break
-            variables.append(str(variable))
-            try:
-                index = template[f"index_{number}"]
-            except KeyError:
-                index = None
-            if index is None:
-                raise KitError(f"{path}: template {template.args[0]} lacks index_{number}")
-            try:
-                indices.append(tuple(float(v) for v in _plain(index[0]).split(",")))
-            except ValueError:
-                raise KitError(f"{path}: template {template.args[0]} index_{number} is garbled") from None
-        templates[str(template.args[0])] = (tuple(variables), tuple(indices))
-
     facts = HeaderFacts(
         library=str(library.args[0]),
         input_threshold_rise=pct("input_threshold_pct_rise"),
@@ -269,7 +243,6 @@ def header_facts(library, path="<library>"):
         nom_temperature=_number(library, "nom_temperature", path),
         nom_voltage=_number(library, "nom_voltage", path),
         operating_conditions=str(conditions[0].args[0]),
-        templates=templates,
     )
     if facts.slew_lower_rise >= facts.slew_upper_rise or facts.slew_lower_fall >= facts.slew_upper_fall:
         raise KitError(f"{path}: slew thresholds are not in order")

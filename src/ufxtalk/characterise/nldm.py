@@ -65,9 +65,6 @@ class ArcTables:
     grid: object
     default: dict       # "rise" and "fall" -> index into states
 
-    def table(self, state, name):
-        return self.grid.table((state, name))
-
     def sense(self):
         return functions.timing_sense(self.states)
 
@@ -100,7 +97,7 @@ def edge_window(ramp, load_farad, factor=1.0):
     }
 
 
-def _node(port, spec):
+def _node(port):
     return {"VDD": "vdd", "VSS": "vss"}.get(port, port)
 
 
@@ -116,7 +113,7 @@ class DeckFields:
         self.common = {
             "cell": spec.name, "mos": corner.mos, "stdcell_spice": kit.stdcell_spice,
             "temp": corner.temp, "vdd": corner.vdd, "output": spec.output,
-            "ports": " ".join(_node(port, spec) for port in spec.ports),
+            "ports": " ".join(_node(port) for port in spec.ports),
         }
 
     def ramp(self, slew):
@@ -126,7 +123,7 @@ class DeckFields:
     def load(self, load):
         return load * self.header.capacitance_scale
 
-    def side(self, pin, state):
+    def side(self, state):
         lines = [f"v_{name} {name} 0 {self.corner.vdd if level else 0}" for name, level in state.values]
         return "\n".join(lines)
 
@@ -201,7 +198,7 @@ def arc_simulator(runner, fields, pin, states):
                     names[f"{out_edge}_transition"] = f"slew_{tag}"
                 wanted[point] = names
             text = render(deck, **fields.common, arc=arc, side=state.when() or "-", slew=slew,
-                          pin=pin, side_sources=fields.side(pin, state), analyses="\n".join(analyses))
+                          pin=pin, side_sources=fields.side(state), analyses="\n".join(analyses))
             folder = (f"nldm/{spec.name}/{pin}/s{number}_{slew:.6g}_{members[0][2]:.6g}"
                       + (f"_r{attempt}" if attempt else ""))
             label = f"{spec.name} {arc} when '{state.when() or '1'}' slew {slew:g}"
@@ -277,7 +274,7 @@ def pin_capacitance(runner, fields, pin, state):
     def build(points, factor, attempt):
         deck = render(template, **fields.common, **edge_window(ramp, fields.load(load), factor),
                       pin=pin, side=state.when() or "-", slew=slew, load=fields.load(load),
-                      side_sources=fields.side(pin, state))
+                      side_sources=fields.side(state))
         folder = f"pincap/{spec.name}/{pin}" + (f"_r{attempt}" if attempt else "")
         label = f"{spec.name} {pin} when '{state.when() or '1'}' slew {slew:g} load {load:g}"
         run = Run("pincap", label, deck, ("charge_rise", "charge_fall", "settled_rise", "settled_fall"), folder, 2)

@@ -13,8 +13,8 @@ from string import Template
 # Twenty times the median run time of each deck family, measured with ngspice 45 at tt on this
 # project's machine (doc/results.md names the run). A run that reaches it has failed.
 WATCHDOG_SECONDS = {
-    "nldm": 24.0,
-    "pincap": 14.0,
+    "nldm": 25.0,
+    "pincap": 12.0,
 }
 
 ABORT_PATTERNS = (
