@@ -109,3 +109,17 @@ def test_short_window_is_rerun_and_then_fails(kit, tmp_path, monkeypatch):
     with pytest.raises(nldm.SimulationError, match="failed after 2 longer windows"):
         nldm.arc_simulator(runner, fields, "A", states)([(0.12, 0.05)])
     assert runner.stats.count() == 3
+
+
+def test_pin_capacitance_needs_a_settled_output(kit, tmp_path, monkeypatch):
+    fake, fields = hand_fields(kit, "swbuf")
+    state = expr.sensitise(fields.spec.expression, "A")[0]
+    monkeypatch.setattr(nldm, "SETTLE_OHMS", 0.0)
+
+    # The pull-up closes 100 ps into the 200 ps ramp, and Y then nears the rail with a 100 ps
+    # time constant, so the check at 0.99 of these settle times finds it 0.9 and 1.1 mV short.
+    monkeypatch.setattr(nldm, "SETTLE_FLOOR", 626e-12)
+    nldm.pin_capacitance(Runner(fake, tmp_path / "inside", jobs=1), fields, "A", state)
+    monkeypatch.setattr(nldm, "SETTLE_FLOOR", 605e-12)
+    with pytest.raises(nldm.SimulationError, match="not within 1 mV"):
+        nldm.pin_capacitance(Runner(fake, tmp_path / "past", jobs=1), fields, "A", state)
