@@ -270,6 +270,7 @@ def pin_capacitance(runner, fields, pin, state):
     load = spec.loads[len(spec.loads) // 2]
     ramp = fields.ramp(slew)
     low, high = (0.0, fields.corner.vdd) if state.sense == functions.POSITIVE_UNATE else (fields.corner.vdd, 0.0)
+    names = ("charge_rise", "charge_fall", "settled_rise", "settled_fall")
 
     def build(points, factor, attempt):
         deck = render(template, **fields.common, **edge_window(ramp, fields.load(load), factor),
@@ -277,9 +278,7 @@ def pin_capacitance(runner, fields, pin, state):
                       side_sources=fields.side(state))
         folder = f"pincap/{spec.name}/{pin}" + (f"_r{attempt}" if attempt else "")
         label = f"{spec.name} {pin} when '{state.when() or '1'}' slew {slew:g} load {load:g}"
-        run = Run("pincap", label, deck, ("charge_rise", "charge_fall", "settled_rise", "settled_fall"), folder, 2)
-        names = ("charge_rise", "charge_fall", "settled_rise", "settled_fall")
-        return [(run, {pin: {name: name for name in names}})]
+        return [(Run("pincap", label, deck, (), folder, 2), {pin: {name: name for name in names}})]
 
     values = run_windows(runner, build, [pin], lambda point: f"pin {point}")[pin]
     if abs(values["settled_rise"] - high) > SETTLED_VOLTS or abs(values["settled_fall"] - low) > SETTLED_VOLTS:
