@@ -231,7 +231,7 @@ and the rule must be met when that part is built.
        peaks lined up, and the fine grids start from the better of the joint
        and single points. The max and min delta of three-aggressor nets are
        held to a joint alignment sweep in ngspice.
-     - Not built yet. Pending as ``plan:issue7:joint-alignment``.
+     - Not built yet. Pending as ``plan:calc:joint-alignment``.
    * - 2
      - A numpy model of one 200 mV dip (``case2/crossings.py``). With the
        peak at 180 ps the victim crosses 50% at 0, 160.0 and 186.7 ps.
@@ -243,7 +243,7 @@ and the rule must be met when that part is built.
      - The max delay is the last 50% crossing at the receiver and the min
        delay the first, in the calculator and in every ngspice deck. A test
        net crosses 50% more than once.
-     - Not built yet. Pending as ``plan:issue7:last-crossing``.
+     - Not built yet. Pending as ``plan:calc:last-crossing``.
    * - 3
      - ngspice DC at tt, sg13g2_a21oi_1 with Y forced to 0.6 V
        (``case3/deck.sp``). The pull-down sinks 253.3 uA through B1 in all
@@ -254,7 +254,7 @@ and the rule must be met when that part is built.
      - Unless the net record names one, each aggressor takes the arc and side
        state that gives the largest delta or glitch at the victim. A
        sg13g2_a21oi_1 aggressor is compared with ngspice in all its states.
-     - Not built yet. Pending as ``plan:issue7:strongest-aggressor``.
+     - Not built yet. Pending as ``plan:calc:strongest-aggressor``.
    * - 4
      - ngspice transient at tt, sg13g2_a21oi_1 B1 falling with a 0.0966 ns
        (20/80) ramp into 23.4 fF (``case4/deck.sp``). Y rises after 154.5 ps
@@ -265,7 +265,7 @@ and the rule must be met when that part is built.
      - The SDF min comes from the fastest allowed side state with its own
        min delta and the max from the slowest with its own max delta, or one
        IOPATH with COND is written per side state.
-     - Not built yet. Pending as ``plan:issue7:sdf-min-side-state``.
+     - Not built yet. Pending as ``plan:output:sdf-min-side-state``.
    * - 5
      - OpenSTA 3.1.0 on sg13g2_buf_8 driving two sg13g2_buf_1
        (``case5/run.tcl``). The SDF holds a 200 ps IOPATH, 50 ps
@@ -279,7 +279,7 @@ and the rule must be met when that part is built.
      - IOPATH carries the base in all three values, and each receiver's
        INTERCONNECT carries that receiver's whole delta. A read-back test
        holds OpenSTA's min and max stage sums on a net with two receivers.
-     - Not built yet. Pending as ``plan:issue7:sdf-delta-once``.
+     - Not built yet. Pending as ``plan:output:sdf-delta-once``.
    * - 6
      - ngspice at tt, sg13g2_dfrbp_1 storing 1 with RESET_B ramped from
        1.2 V to 0 over 1 us (``case6/deck_clk*_d*.sp``). Q flips at
@@ -291,3 +291,61 @@ and the rule must be met when that part is built.
        inactive rail at tt.
      - Wrong at tt, so there is no pending row. The RESET_B threshold
        stands under ``plan:noise:thresholds:dfrbp_1``.
+
+Run control and layout
+----------------------
+
+Issue 9 added reuse of finished decks, a lock on each corner's run folders,
+clean ends on Ctrl-C and SIGTERM, and refusals to replace a fuller library.
+It also moved the Liberty writer into its own package and gave every deck one
+bench template. The change went to a reviewer who had no part in it, with the
+issue's requirements and the design text. The reviewer ran short scripts and
+ngspice decks against it and reported four faults. Each is fixed in the code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - D1
+     - The reuse key held the first line of ``ngspice -v``, which is
+       ``******``. The whole banner names the release (ngspice-45) but not
+       the build, and its creation date reads 1970. After ngspice is
+       replaced, every one of the 1,007 decks would be reused.
+     - high
+     - The key holds the whole banner and the sha256 of the ngspice
+       executable.
+     - ``tests/test_reuse.py::test_key_follows_the_ngspice_executable``
+   * - D2
+     - With ``characterise_cell`` raising ``RefinementError`` and the
+       committed two-cell library in place, a full run passed the check on
+       ``--cells`` and wrote a library of 0 cells with exit status 0.
+     - medium
+     - The check runs again on the cells written, just before the rename.
+       The old library stays, the summary names the cells left out, and the
+       exit status is 1.
+     - ``tests/test_cli.py::test_left_out_cell_keeps_a_fuller_library``
+   * - D3
+     - A second run that reads the lock file between the holder's
+       ``flock`` and its write printed "in use by process  ()" (1,221 of
+       39,837 tries in the reviewer's loop).
+     - low
+     - An empty lock file is reported as a process that has not written its
+       name yet. The holder also empties the file before it lets the lock go.
+     - ``tests/test_files.py::test_lock_taken_before_its_holder_writes``
+   * - D4
+     - A full run, then ``--fresh`` interrupted during sg13g2_a21oi_1, then a
+       plain run. The sg13g2_buf_8 folders were never reached by the fresh
+       run, so the plain run reuses their results from before it.
+     - medium
+     - ``--fresh`` removes every ``result.json`` under the corner's run
+       folder once the lock is taken and before the first deck.
+     - ``tests/test_runner.py::test_fresh_run_forgets_results_it_does_not_reach``
+
+The reviewer also rendered the sg13g2_a21oi_1 A1 pin-capacitance deck with
+the old and the new templates. They differ only in comments and blank lines,
+and both gave the same four measures to every printed digit.

@@ -30,11 +30,6 @@ HEADER = """library (test) {
 """
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return kitfacts.open_kit()
-
-
 def facts(text):
     return kitfacts.header_facts(kitfacts.parse_liberty_text(text), "test.lib")
 

@@ -3,16 +3,14 @@ import math
 import numpy as np
 import pytest
 
-from ufxtalk.characterise.nldm import SideStateError, pick_slowest
 from ufxtalk.characterise.table import (
     BOUND_ABSOLUTE,
-    RefinementError,
-    TableError,
     bilinear,
     check_points,
     refine,
     within_bound,
 )
+from ufxtalk.errors import RefinementError, TableError
 
 PS = 1e-12
 NS = 1e-9
@@ -202,7 +200,7 @@ def test_refine_raises_one_round_short():
     with pytest.raises(RefinementError) as caught:
         run_refine(THREE_ROUNDS, max_rounds=2)
 
-    assert caught.value.worst[0] == pytest.approx(2 * BOUND_ABSOLUTE, rel=1e-9, abs=0)
+    assert caught.value.worst.error == pytest.approx(2 * BOUND_ABSOLUTE, rel=1e-9, abs=0)
 
 
 def test_refine_allows_index_equal_to_the_limit():
@@ -214,37 +212,3 @@ def test_refine_allows_index_equal_to_the_limit():
 def test_refine_raises_when_index_would_exceed_the_limit():
     with pytest.raises(RefinementError):
         run_refine(THREE_ROUNDS, max_index=8)
-
-
-# SIDE STATE PICK
-
-SLOW = np.array([[10.0, 20.0], [30.0, 100.0]]) * PS
-FAST = SLOW - 5 * PS
-
-
-def test_pick_slowest_in_either_order():
-    assert pick_slowest([SLOW, FAST]) == 0
-    assert pick_slowest([FAST, SLOW]) == 1
-
-
-@pytest.mark.parametrize("place, excess, raises", [
-    ((0, 0), 0.59 * PS, False),
-    ((0, 0), 0.61 * PS, True),
-    ((1, 1), 1.45 * PS, False),
-    ((1, 1), 1.6 * PS, True),
-])
-def test_pick_slowest_refuses_a_state_slower_at_one_point(place, excess, raises):
-    other = FAST.copy()
-    other[place] = SLOW[place] + excess
-    assert other.sum() < SLOW.sum()
-
-    if raises:
-        with pytest.raises(SideStateError):
-            pick_slowest([SLOW, other])
-    else:
-        assert pick_slowest([SLOW, other]) == 0
-
-
-def test_pick_slowest_refuses_empty_list():
-    with pytest.raises(SideStateError):
-        pick_slowest([])

@@ -4,11 +4,9 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
+from .errors import KitError
+
 KIT_NAME = "ihp-sg13g2"
-
-
-class KitError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -146,7 +144,7 @@ _PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k"
 
 
 def unit_scale(text, base):
-    # "1ns" -> 1e-9 for base "s"; "pf" -> 1e-12 for base "f"
+    # "1ns" -> 1e-9 for base "s", "pf" -> 1e-12 for base "f"
     match = re.fullmatch(rf"\s*([0-9.eE+-]*)\s*([fpnumk]?)(?i:{base})\s*", str(text))
     if not match:
         raise KitError(f"unit '{text}' is not a unit of {base}")

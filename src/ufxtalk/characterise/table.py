@@ -1,7 +1,10 @@
 from bisect import bisect_right
 from dataclasses import dataclass
+from typing import NamedTuple
 
 import numpy as np
+
+from ..errors import RefinementError, TableError
 
 # Interpolation may take a third of the end-to-end bound of 5 % or 2 ps.
 BOUND_FRACTION = 0.015
@@ -10,14 +13,22 @@ MAX_ROUNDS = 6                  # refinement rounds after the start grid
 MAX_INDEX = 24                  # points per axis
 
 
-class TableError(ValueError):
-    pass
+class Point(NamedTuple):
+    slew: float         # index_1, input_net_transition
+    load: float         # index_2, total_output_net_capacitance
 
 
-class RefinementError(RuntimeError):
-    def __init__(self, message, worst):
-        super().__init__(message)
-        self.worst = worst      # (error in s, error as a fraction, point, quantity)
+class CheckPoint(NamedTuple):
+    point: Point
+    kind: str           # edge_1, edge_2 or centre
+    place: tuple        # (i, j) of the interval or grid line
+
+
+class Worst(NamedTuple):
+    error: float        # seconds
+    fraction: float
+    point: Point
+    quantity: object
 
 
 def _bracket(index, value, axis):
@@ -29,7 +40,7 @@ def _bracket(index, value, axis):
 
 
 def bilinear(index_1, index_2, values, x, y):
-    """Bilinear lookup; a point beyond either axis is an error, never an extrapolation."""
+    """Bilinear lookup. A point beyond either axis is an error, never an extrapolation."""
     try:
         values = np.asarray(values, dtype=float)
     except ValueError:
@@ -51,7 +62,7 @@ def within_bound(interpolated, simulated):
 class Grid:
     index_1: list
     index_2: list
-    values: dict        # (x, y) -> vector of quantities
+    values: dict        # Point -> vector of quantities
     rounds: int
     added_1: list       # points added to each axis
     added_2: list
@@ -67,29 +78,30 @@ def _midpoint(low, high):
 
 
 def check_points(index_1, index_2):
-    """Edge midpoints and cell centres as (point, kind, (i, j)) tuples. An edge_1 point lies
-    in interval i of axis 1 on grid line j of axis 2, an edge_2 point the other way round,
-    and a centre in interval i of axis 1 and j of axis 2."""
+    """Edge midpoints and cell centres. An edge_1 point lies in interval i of axis 1 on grid
+    line j of axis 2, an edge_2 point the other way round, and a centre in interval i of
+    axis 1 and j of axis 2."""
     points = []
     for i in range(len(index_1) - 1):
         xm = _midpoint(index_1[i], index_1[i + 1])
         for j, y in enumerate(index_2):
-            points.append(((xm, y), "edge_1", (i, j)))
+            points.append(CheckPoint(Point(xm, y), "edge_1", (i, j)))
     for j in range(len(index_2) - 1):
         ym = _midpoint(index_2[j], index_2[j + 1])
         for i, x in enumerate(index_1):
-            points.append(((x, ym), "edge_2", (i, j)))
+            points.append(CheckPoint(Point(x, ym), "edge_2", (i, j)))
     for i in range(len(index_1) - 1):
         for j in range(len(index_2) - 1):
-            centre = (_midpoint(index_1[i], index_1[i + 1]), _midpoint(index_2[j], index_2[j + 1]))
-            points.append((centre, "centre", (i, j)))
+            centre = Point(_midpoint(index_1[i], index_1[i + 1]), _midpoint(index_2[j], index_2[j + 1]))
+            points.append(CheckPoint(centre, "centre", (i, j)))
     return points
 
 
-def refine(simulate, index_1, index_2, quantities, max_rounds=MAX_ROUNDS, max_index=MAX_INDEX):
+def refine(simulate, index_1, index_2, quantities, *, max_rounds=MAX_ROUNDS, max_index=MAX_INDEX,
+           on_round=None):
     """Add points until bilinear interpolation meets the bound at every edge midpoint and
-    cell centre. simulate(points) returns {point: vector}; quantities lists the vector
-    entries that the bound applies to."""
+    cell centre. simulate(points) returns {point: vector}, and quantities lists the vector
+    entries that the bound applies to. on_round(number) is called as each round starts."""
     index_1, index_2 = sorted(index_1), sorted(index_2)
     start_1, start_2 = list(index_1), list(index_2)
     values = {}
@@ -101,10 +113,12 @@ def refine(simulate, index_1, index_2, quantities, max_rounds=MAX_ROUNDS, max_in
             values.update(simulate(missing))
 
     for round_number in range(max_rounds + 1):
-        grid = [(x, y) for x in index_1 for y in index_2]
+        if on_round:
+            on_round(round_number)
+        grid = [Point(x, y) for x in index_1 for y in index_2]
         probes = check_points(index_1, index_2)
-        fill(grid + [point for point, _, _ in probes])
-        checked.update(point for point, _, _ in probes)
+        fill(grid + [probe.point for probe in probes])
+        checked.update(probe.point for probe in probes)
 
         tables = {quantity: np.array([[values[(x, y)][quantity] for y in index_2] for x in index_1])
                   for quantity in quantities}
@@ -120,8 +134,8 @@ def refine(simulate, index_1, index_2, quantities, max_rounds=MAX_ROUNDS, max_in
                 if within_bound(interpolated, simulated):
                     continue
                 fraction = error / abs(simulated) if simulated else float("inf")
-                if worst is None or fraction > worst[1]:
-                    worst = (error, fraction, point, quantity)
+                if worst is None or fraction > worst.fraction:
+                    worst = Worst(error, fraction, point, quantity)
             ratios[(kind, place)] = ratio
 
         # A failing edge midpoint splits its own interval. A failing cell centre whose
@@ -145,9 +159,8 @@ def refine(simulate, index_1, index_2, quantities, max_rounds=MAX_ROUNDS, max_in
             return Grid(index_1, index_2, {p: values[p] for p in grid}, round_number,
                         sorted(set(index_1) - set(start_1)), sorted(set(index_2) - set(start_2)),
                         len(checked - set(grid)))
-        error, fraction, point, quantity = worst
-        summary = (f"worst {error * 1e12:.3f} ps ({fraction * 100:.2f} %) at index point "
-                   f"({point[0]:.6g}, {point[1]:.6g}), quantity {quantity}")
+        summary = (f"worst {worst.error * 1e12:.3f} ps ({worst.fraction * 100:.2f} %) at index point "
+                   f"({worst.point.slew:.6g}, {worst.point.load:.6g}), quantity {worst.quantity}")
         if round_number == max_rounds:
             raise RefinementError(f"interpolation bound not met after {max_rounds} rounds: {summary}", worst)
         index_1 = sorted(set(index_1) | new_1)

@@ -8,15 +8,13 @@ from itertools import product
 from operator import xor
 from typing import Iterable, Mapping, NamedTuple
 
+from ..errors import FunctionError
+
 POSITIVE_UNATE = "positive_unate"
 NEGATIVE_UNATE = "negative_unate"
 NON_UNATE = "non_unate"
 
 MAX_INPUTS = 12  # truth table doubles per input
-
-
-class FunctionError(ValueError):
-    pass
 
 
 # EXPRESSION TREE

@@ -1,0 +1,30 @@
+from ..errors import LibertyError
+from .tree import (
+    Attribute,
+    Comment,
+    ComplexAttribute,
+    Group,
+    Node,
+    Values,
+    number,
+    number_list,
+    quoted,
+    render,
+    value_text,
+)
+from .writer import (
+    DELAY_TABLES,
+    cell_group,
+    check_corner,
+    delay_table_group,
+    header_comment,
+    input_pin_group,
+    library_group,
+    library_name,
+    output_pin_group,
+    render_library,
+    template_groups,
+    template_name,
+    timing_group,
+    timing_groups,
+)

@@ -1,0 +1,34 @@
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from ufxtalk import kit as kitfacts
+from ufxtalk.characterise.cell import CellSpec
+from ufxtalk.characterise.fields import DeckFields
+from ufxtalk.function import expr
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="session")
+def kit():
+    return kitfacts.open_kit()
+
+
+@pytest.fixture(scope="session")
+def header(kit):
+    return kitfacts.stdcell_header(kit, "tt")
+
+
+@pytest.fixture
+def hand_fields(kit, header):
+    """Deck fields of a hand circuit from tests/cases/hand_cells.spice, with the kit's own
+    models and .spiceinit, at one slew and one load."""
+
+    def make(cell):
+        fake = SimpleNamespace(root=kit.root, spiceinit=kit.spiceinit, stdcell_spice=CASES / "hand_cells.spice")
+        spec = CellSpec(cell, "Y", "A", expr.parse("A"), ("Y", "A", "VDD", "VSS"), (0.12,), (0.05,))
+        return fake, DeckFields(fake, kitfacts.corner("tt"), header, spec)
+
+    return make

@@ -18,6 +18,8 @@ Run the tests:
 .venv/bin/python -m pytest -q
 ```
 
+The kit is found under `$PDK_ROOT` and ngspice must be on `PATH`. The main job runs 7,328 transients and takes about 13 minutes on two cores (777 s in the run that doc/results.md names). It prints a line per finished arc, or a status line that it rewrites when it runs in a terminal. `ufxtalk characterise --help` lists every option.
+
 ## Tools
 
 | tool | used for |
@@ -34,9 +36,12 @@ The sign-off is `signoff run signoff/ufxtalk.toml`. Only a run whose last line i
 | path | contents |
 |---|---|
 | `src/ufxtalk/kit.py` | kit paths, corners, Liberty header facts, cell functions, LEF area |
+| `src/ufxtalk/errors.py` | one error class for each kind of known failure, under one base class |
+| `src/ufxtalk/files.py` | output folders, atomic writes and the run lock |
 | `src/ufxtalk/function/expr.py` | Liberty function strings and side states by boolean difference |
-| `src/ufxtalk/decks/` | ngspice deck templates |
-| `src/ufxtalk/characterise/` | runner with watchdog, grid refinement, NLDM and pin capacitance, Liberty writer |
+| `src/ufxtalk/decks/` | ngspice bench template and the analysis blocks of each deck kind |
+| `src/ufxtalk/characterise/` | runner with watchdog and reuse, deck fields, edge windows, grid refinement, NLDM arcs, pin capacitance, the cell loop and progress |
+| `src/ufxtalk/liberty/` | Liberty as a tree of groups and attributes, and the library writer |
 | `libraries/` | committed Liberty samples, each naming the command that wrote it |
 | `signoff/` | signoff configuration, its limits file and the pending list |
 | `doc/` | review table, results and probe runs |
@@ -49,3 +54,12 @@ The sign-off is `signoff run signoff/ufxtalk.toml`. Only a run whose last line i
 - The grid starts from the kit's index for each cell and gains points until bilinear interpolation is within 1.5% or 0.6 ps of a simulation at every edge midpoint and cell centre.
 - The side state with the largest delay is the default arc and the others are `when` arcs. A side state that is slower than the default at any grid point by more than the interpolation bound leaves the cell out of the library.
 - Pin capacitance is the charge drawn from the input source over each edge divided by the swing, with the output loaded at the middle of the kit's index.
+
+## Runs
+
+- Every deck runs in `build/runs/CORNER/FAMILY/...` and keeps its deck, `.spiceinit`, log and `result.json`.
+- A later run reuses a deck's `result.json` when the deck text, the `.spiceinit`, every kit file that the deck or the `.spiceinit` includes, and the ngspice executable are all unchanged. A reused result holds that ngspice run's own measures. `--fresh` removes every stored result before the first deck.
+- Ctrl-C or SIGTERM kills the ngspice runs in flight, removes their folders and exits with 130 or 143. The Liberty file and `summary.json` are written to a temporary name and renamed, so they are never half-written.
+- One run at a time may use the output folder of a corner. A second one fails at once and names the first one's process.
+- A run never replaces a library that holds a cell that the run does not write, whether the cell was not asked for or was left out because its model misses.
+- Every known failure ends in one line on stderr and exit status 1, and a usage error in exit status 2.
