@@ -24,7 +24,10 @@ TWO_CELLS = """library (ufxtalk_stdcell_tt) {
 }
 """
 
+# A shell that starts a job in the background makes it ignore SIGINT, and Python then keeps
+# ignoring it, so the script takes Ctrl-C back as a terminal session would deliver it.
 INTERRUPTED = r'''
+import signal
 import sys
 
 from ufxtalk import cli
@@ -50,6 +53,7 @@ def sleeping_cell(runner, kit, corner, header, name):
                 Run(family="test", point="sleeping", deck=SLEEPING, folder="sleeping")])
 
 
+signal.signal(signal.SIGINT, signal.default_int_handler)
 cell.characterise_cell = sleeping_cell
 sys.exit(cli.main(sys.argv[1:]))
 '''
@@ -191,7 +195,11 @@ def test_interrupt_ends_the_runs_and_removes_their_folders(tmp_path, number, cod
         pytest.fail(f"the decks never started: {process.communicate()}")
 
     process.send_signal(number)
-    stdout, stderr = process.communicate(timeout=60)
+    try:
+        stdout, stderr = process.communicate(timeout=60)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        pytest.fail(f"no exit within 60 s of signal {number}: {process.communicate()}")
     assert process.returncode == code
     assert "Traceback" not in stderr
     assert error_lines(stderr) == ["ufxtalk: interrupted, ngspice runs in flight ended and their folders "

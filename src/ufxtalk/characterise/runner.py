@@ -173,9 +173,10 @@ class Runner:
         return results
 
     def _stop(self, pool):
-        # A second Ctrl-C must not cut the cleanup short.
+        # A second Ctrl-C or SIGTERM must not cut the cleanup short.
         in_main = threading.current_thread() is threading.main_thread()
-        previous = signal.signal(signal.SIGINT, signal.SIG_IGN) if in_main else None
+        previous = {number: signal.signal(number, signal.SIG_IGN)
+                    for number in (signal.SIGINT, signal.SIGTERM)} if in_main else {}
         try:
             with self._lock:
                 self._stopping = True
@@ -186,8 +187,8 @@ class Runner:
         finally:
             with self._lock:
                 self._stopping = False
-            if in_main:
-                signal.signal(signal.SIGINT, previous)
+            for number, handler in previous.items():
+                signal.signal(number, handler)
 
     def _run_one(self, item):
         where = f"deck {item.family} at {item.point} (folder {self.root / item.folder})"
@@ -221,10 +222,13 @@ class Runner:
                     raise _Stopped
                 # Own session, so a Ctrl-C at the terminal reaches only this process, which
                 # then kills the whole group, any shell that ngspice started included.
-                process = subprocess.Popen(
-                    [self._ngspice, "-b", "deck.sp"], cwd=folder, env=self.environment,
-                    stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                    text=True, start_new_session=True)
+                try:
+                    process = subprocess.Popen(
+                        [self._ngspice, "-b", "deck.sp"], cwd=folder, env=self.environment,
+                        stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                        text=True, start_new_session=True)
+                except OSError as error:
+                    raise SimulationError(f"{where}: ngspice did not start: {error.strerror or error}") from None
                 self._active[item.folder] = process
             try:
                 stdout, stderr = process.communicate(timeout=limit)
