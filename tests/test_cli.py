@@ -161,7 +161,7 @@ def test_help_covers_every_option_the_kit_and_the_run_time(capsys):
         cli.main(["characterise", "--help"])
     assert stop.value.code == 0
     text = " ".join(capsys.readouterr().out.split())
-    assert "$PDK_ROOT" in text and "13 minutes on two cores" in text
+    assert "$PDK_ROOT" in text and "12 minutes on two cores" in text
 
 
 # INTERRUPTION

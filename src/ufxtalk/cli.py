@@ -128,7 +128,7 @@ def build_parser():
                     "netlists, and write OUT/lib/CORNER/ufxtalk_stdcell_CORNER.lib with a summary in "
                     "OUT/characterise/CORNER/summary.json.",
         epilog="The kit is found under $PDK_ROOT, the folder that holds ihp-sg13g2, and ngspice must be "
-               "on PATH. Both cells at tt take about 13 minutes on two cores (7,328 transients). "
+               "on PATH. Both cells at tt take about 12 minutes on two cores (7,328 transients). "
                "A deck that finished in OUT/runs/CORNER is reused while its text, its .spiceinit, the "
                "kit files that it includes and the ngspice build are unchanged. Ctrl-C ends the "
                "ngspice runs, removes their folders and keeps the finished ones for the next run. "

@@ -18,7 +18,7 @@ Run the tests:
 .venv/bin/python -m pytest -q
 ```
 
-The kit is found under `$PDK_ROOT` and ngspice must be on `PATH`. The main job runs 7,328 transients and takes about 13 minutes on two cores (777 s in the run that doc/results.md names). It prints a line per finished arc, or a status line that it rewrites when it runs in a terminal. `ufxtalk characterise --help` lists every option.
+The kit is found under `$PDK_ROOT` and ngspice must be on `PATH`. The main job runs 7,328 transients and takes about 12 minutes on two cores (747 s in the two-worker run of "Rebuild after the run-control change" in doc/results.md). It prints a line per finished arc, or a status line that it rewrites when it runs in a terminal. `ufxtalk characterise --help` lists every option.
 
 ## Tools
 

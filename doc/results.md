@@ -45,3 +45,16 @@ The between-point errors are larger than the refinement bound of 1.5% in places,
 ## Edges from the DC state
 
 The first version of `nldm.sp` ran the rising and the falling input edge one after the other in one transient, with a settle time between them and a check that the output was within 1 mV of its rail. The output had settled, but an internal node of the series stack had not. At 290.6 ps input slew and 2.4 fF, sg13g2_a21oi_1 A2 falling (Y rising) measured 132.4 ps in that deck, and 137.9 ps in a deck whose only edge starts from the DC state (ngspice at tt, with a step limit of 0.1 ps and of 1 ps, trapezoidal and gear). Signoff's between-point item on the same point gave 137.8 ps against our table's 131.5 ps, 4.6% off. Every edge now runs as its own analysis from the DC state.
+
+## Rebuild after the run-control change
+
+The run-control change (reuse of finished decks, the run lock, clean interruption, the Liberty tree and the shared bench template) must not move a measured number. The runs below were made on commit 22df646.
+
+| run | decks run | decks reused | wall time | library |
+|---|---|---|---|---|
+| `bash .ci/run` in a fresh clone with an empty HOME, 8 workers (the machine's 8 cores, not pinned) | 1007 | 0 | 208 s | equal to `libraries/ufxtalk_stdcell_tt.lib` (signoff's `rebuilt` item), SIGNOFF PASS |
+| `ufxtalk characterise --corner tt --jobs 6 --fresh`, stopped by SIGTERM 75 s in | 222 | 0 | 75 s | none written |
+| `ufxtalk characterise --corner tt --jobs 6` after it | 785 | 222 | 213 s | byte-identical to the committed file (sha256 fa116f69...) |
+| `taskset -c 0,1 ufxtalk characterise --corner tt` into an empty folder, 2 workers | 1007 | 0 | 747 s | byte-identical to the committed file |
+
+The interrupted run had finished sg13g2_a21oi_1 A1 (155 decks) and 67 decks of A2. It printed one line on stderr, left no ngspice process running and kept exactly the 222 folders that held a `result.json`, which the next run reused. The whole CI run took 4 min 54 s, with 265 s for the install and characterisation, 24 s for the 196 tests and about 5 s for signoff.
