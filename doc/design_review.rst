@@ -349,3 +349,112 @@ ngspice decks against it and reported four faults. Each is fixed in the code.
 The reviewer also rendered the sg13g2_a21oi_1 A1 pin-capacitance deck with
 the old and the new templates. They differ only in comments and blank lines,
 and both gave the same four measures to every printed digit.
+
+Function reader
+---------------
+
+Issue 3 added the internal form of a cell, the Liberty and ALF readers, and the
+arcs, holding states and sensitive polarities that later steps ask for. The
+code went to a reviewer who had no part in it, with the issue's requirements.
+The reviewer worked small Liberty and ALF cells of its own and the kit's cells
+through the readers and reported eleven faults, each with a failing case. All
+are fixed in the code except F10, where the reviewer's case led to the kit's
+own convention.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - F1
+     - A flop with ``next_state : "(D & SE_B) | (SI & !SE_B)"`` was read as
+       SE_B scan enable active high with D as scan data, also when the file
+       marked SE_B with ``test_scan_enable_inverted`` or D with
+       ``nextstate_type : data``. A plain mux flop was read as a scan flop.
+     - high
+     - A 2:1 mux in next_state is a scan mux only when the file marks it
+       (nextstate_type, test_cell signal_type, ALF SIGNALTYPE and POLARITY).
+       The active level follows from the scan data input, from the input
+       marked data, or from the enable's own mark. An unmarked mux is read as
+       data pins, and contradicting marks refuse the cell.
+     - ``tests/test_function_liberty.py::test_test_cell_gives_the_level_of_an_active_low_scan_enable``,
+       ``::test_scan_data_is_the_input_not_marked_data``,
+       ``::test_mux_without_scan_marks_is_a_data_mux``
+   * - F2
+     - An ALF flop with SE_N declared ``SIGNALTYPE = scan_enable ; POLARITY
+       = low`` was refused because of F1.
+     - medium
+     - Fixed with F1. The ALF marks go to the same role derivation.
+     - ``tests/test_function_alf.py::test_active_low_scan_enable_reads_as_declared``
+   * - F3
+     - A Liberty file with a missing or extra ``}`` on line 3 of 6 failed
+       with "line 7: Liberty does not parse (UnexpectedToken ...)".
+     - medium
+     - Braces are counted before parsing. The first closing brace indented
+       differently from its group's opening line names the group and both
+       lines. A parser error never names a line past the end of the file.
+     - ``tests/test_function_liberty.py::test_brace_missing_or_extra_inside_a_cell_names_its_group``
+   * - F4
+     - A function using an undeclared pin on line 7 was reported at the cell
+       header on line 3, and a cell header split over two lines gave no line.
+     - medium
+     - Role errors carry the attribute and pin that they concern, and the
+       Liberty reader points at that attribute's line. Cell lines are found
+       in the whole text.
+     - ``tests/test_function_liberty.py::test_pin_used_but_not_declared``,
+       ``::test_cell_header_over_two_lines_keeps_its_line``
+   * - F5
+     - ``function : "A & \`` continued with ``B";`` on the next line was
+       refused with "unknown character '\\'".
+     - medium
+     - A backslash before a line break is read as Liberty's line
+       continuation.
+     - ``tests/test_function_liberty.py::test_pin_group_with_two_names_and_a_continued_function``
+   * - F6
+     - Two ``function`` attributes in one pin, two ``next_state`` in one ff,
+       or two cells of one name were read, keeping one of each. In ALF a
+       second POLARITY in a pin replaced the first.
+     - medium
+     - Each of these refuses the cell with the line of the second one.
+     - ``tests/test_function_liberty.py::test_attribute_given_twice_is_refused``,
+       ``::test_cell_declared_twice_is_refused_at_the_second``,
+       ``tests/test_function_alf.py::test_setting_given_twice_refuses_the_cell``
+   * - F7
+     - ``pin (A, B) { direction : input; }`` refused the cell.
+     - medium
+     - A pin group with several names declares each of them.
+     - ``tests/test_function_liberty.py::test_pin_group_with_two_names_and_a_continued_function``
+   * - F8
+     - ``Y = A B ;`` in one ALF cell failed the whole file with "missing ';'
+       after 'Y = A'".
+     - medium
+     - A missing ``;`` or operator inside a cell refuses that cell only, and
+       a name after an operand is reported as a missing operator.
+     - ``tests/test_function_alf.py::test_missing_operator_refuses_only_its_cell``
+   * - F9
+     - A missing ``}`` of an ALF PIN on line 4 was reported at the LIBRARY
+       on line 1.
+     - medium
+     - CELL, PIN and FUNCTION must stand at their own brace depth, so the
+       first one that does not names the group left open.
+     - ``tests/test_function_alf.py::test_missing_brace_is_named_at_the_next_keyword``,
+       ``::test_extra_brace_is_named_at_the_next_keyword``
+   * - F10
+     - The release of RESET_B through the open latch of sg13g2_dllrq_1 was
+       typed combinational, where the kit types it preset.
+     - low
+     - Every arc from an async pin is typed by the output's direction, clear
+       where it falls and preset where it rises, as the kit does. Every kit
+       cell at tt, ss and ff now has exactly the kit's arcs, apart from the
+       releases that the kit leaves out in four cells.
+     - ``tests/test_function_kit.py::test_every_kit_cell_has_the_kit_arcs``
+   * - F11
+     - ``Y = A & B ;`` in ALF was called an unknown operator.
+     - low
+     - ALF operators outside the subset are named as such, and only a
+       character that is no ALF operator is unknown.
+     - ``tests/test_function_alf.py::test_alf_operator_outside_the_subset_refuses_the_cell``

@@ -94,6 +94,13 @@ def characterise(arguments):
     return 0
 
 
+def function(arguments):
+    from .function.report import read_file, report
+
+    sys.stdout.write(report(read_file(arguments.file), arguments.cell))
+    return 0
+
+
 def _keep_fuller_library(library, cells, reason):
     others = sorted(library_cells(library) - set(cells))
     if others:
@@ -147,6 +154,17 @@ def build_parser():
     step.add_argument("--fresh", action="store_true",
                       help="rerun every deck, even one that finished in an earlier run")
     step.set_defaults(handler=characterise)
+
+    step = commands.add_parser(
+        "function", help="print the pins, arcs and holding states that a Liberty or ALF file gives",
+        description="Read the cells of a Liberty (.lib) or ALF (.alf) file and print, for each cell, its "
+                    "pins with role, active level and the glitch direction that upsets them, its arcs "
+                    "with every side state, and the input and stored states that hold each output.",
+        epilog="A cell that uses a construct outside what the reader handles is refused by name with "
+               "the construct and its line, and asking for it with --cell is an error.")
+    step.add_argument("file", help="Liberty or ALF file")
+    step.add_argument("--cell", help="print this cell only")
+    step.set_defaults(handler=function)
     return parser
 
 
