@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from itertools import product
 
 from ..errors import FunctionError
-from .expr import MAX_INPUTS, NEGATIVE_UNATE, NON_UNATE, POSITIVE_UNATE, Expr
+from .expr import MAX_INPUTS, NEGATIVE_UNATE, NON_UNATE, POSITIVE_UNATE, Expr, when_text
 from .form import ASYNC_CLEAR, ASYNC_SET, ENABLE, HIGH, LOW, OUTPUT, Cell, Pin
 
 FLOATING = "floating"
@@ -23,7 +23,7 @@ class ArcState:
     output_edge: str                        # the Liberty table it fills: for a disable arc, rise is 0 to Z
 
     def when(self) -> str:
-        return "&".join(name if value else f"!{name}" for name, value in self.values)
+        return when_text(self.values)
 
     def dict(self) -> dict[str, bool]:
         return dict(self.values)
@@ -45,7 +45,7 @@ class Holding:
     values: tuple[tuple[str, bool], ...]    # every input, and the stored value
 
     def when(self) -> str:
-        return "&".join(name if value else f"!{name}" for name, value in self.values)
+        return when_text(self.values)
 
 
 # CELL BEHAVIOUR

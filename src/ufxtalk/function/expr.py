@@ -308,6 +308,11 @@ def parse(text: str) -> Expr:
 
 # SENSITISATION
 
+def when_text(values) -> str:
+    """Liberty when string of (name, level) pairs."""
+    return "&".join(name if value else f"!{name}" for name, value in values)
+
+
 @dataclass(frozen=True)
 class SideState:
     values: tuple[tuple[str, bool], ...]
@@ -320,7 +325,7 @@ class SideState:
         object.__setattr__(self, "values", ordered)
 
     def when(self) -> str:
-        return "&".join(name if value else f"!{name}" for name, value in self.values)
+        return when_text(self.values)
 
     def dict(self) -> dict[str, bool]:
         return dict(self.values)
