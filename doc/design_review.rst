@@ -10,9 +10,9 @@ requirement was eased.
 
 Each row gives the failing case with the figures of the design review's own
 runs, its severity, the fix that the plan took, and the test or run that
-covers it. Only R3 and R10 have their tests in this landing. Every other row
-stands on ``signoff/pending`` under the key in its last column, so each
-signoff run prints it until its test is built.
+covers it. R1, R3, R5 and R10 have their tests. Every other row stands on
+``signoff/pending`` under the key in its last column, so each signoff run
+prints it until its test is built.
 
 First round
 -----------
@@ -37,8 +37,11 @@ First round
        subcircuits without ``tt``, used by every IO deck, every ngspice
        comparison and signoff's ``[[cell]] netlist`` key. The watchdog turns
        a crawl into a failed run.
-     - Test not built yet (the failing rising and falling pad edges finish,
-       and signoff runs IOPadIn). Pending as ``plan:review:R1``.
+     - ``tests/test_netlists.py::test_pad_edge_finishes`` (the 0.6 ns
+       rising and 0.12 ns falling pad edges finish on the generated netlist),
+       ``tests/test_runner.py::test_watchdog_fails_stalled_deck``, and
+       signoff's arcs on IOPadIn at tt, ss and ff through the ``[[cell]]
+       netlist`` key.
    * - R2
      - sg13g2_buf_8 into 1 mm of Metal2 (0.1 fF/um) gives 25.8 ps by Elmore,
        23.8 ps in OpenSTA and 26.6 ps in ngspice, and at 3 mm 209, 184 and
@@ -60,9 +63,11 @@ First round
      - Refine at edge midpoints and at cell centres to 1.5% or 0.6 ps.
        IOPadIn's load axis reaches the written max_capacitance, and a load
        past the table is an error.
-     - ``tests/test_table.py::test_refine_adds_point_for_failing_cell_centre``
-       and signoff's between-point arcs on both cells. The IOPadIn load axis
-       comes with ``plan:drivers:iopadin``.
+     - ``tests/test_table.py::test_refine_adds_point_for_failing_cell_centre``,
+       ``tests/test_table.py::test_bilinear_refuses_points_beyond_the_table``,
+       ``tests/test_drivers.py::test_pad_swings_to_iovdd_and_its_load_axis_reaches_max_capacitance``,
+       ``tests/test_liberty_writer.py::test_load_index_short_of_max_capacitance_fails``
+       and signoff's between-point arcs on every driver at every corner.
    * - R4
      - A victim held low by IOPadIn's pull-down on 1 mm of Metal2 with both
        neighbours rising (236 fF coupling, 150 ps ramps). The nonlinear peak
@@ -82,8 +87,12 @@ First round
      - The enable deck holds Z at the opposite rail until 100 ps before the
        edge. The disable deck measures a 10% change against a pull resistor,
        and our own playback covers the disable arcs.
-     - Test not built yet (one per three-state arc kind, playback of the
-       disable arcs). Pending as ``plan:review:R5``.
+     - ``tests/test_three_state.py`` (enable from the held rail against a
+       switch closing into the load, disable against a switch opening into
+       the pull resistor and the load, and an output that never turns off),
+       ``tests/test_drivers.py::test_three_state_sides_have_one_edge_each``,
+       signoff's enable arcs, and the ``disable_playback`` row of
+       ``signoff/ufxtalk.toml`` at every corner.
    * - R6
      - Pad slew 0.5 ns at tt, 300 um to RESET_B and sg13g2_buf_1. OpenSTA
        gives 0.0943 ns at p2c and 0.0737 ns at buf_1/A. Left in 10/90 terms
@@ -458,3 +467,41 @@ own convention.
      - ALF operators outside the subset are named as such, and only a
        character that is no ALF operator is unknown.
      - ``tests/test_function_alf.py::test_alf_operator_outside_the_subset_refuses_the_cell``
+
+Drivers, three-state arcs and the CI sample
+-------------------------------------------
+
+Issue 4 added the enable and disable decks of sg13g2_ebufn_2, side states
+with one output edge, the generated IOPadIn netlist and its IO decks, the
+fixed CI sample that signoff's rebuilt check holds to the committed
+libraries, and our playback of the disable arcs. One reviewer who had no part
+in them got the issue, the plan and these changes, and worked cases through
+them with ngspice, OpenSTA and Yosys runs. The reviewer reported no fault.
+
+The cases that held:
+
+- signoff's own enable decks, rebuilt from its run folder, against our
+  enable deck at tt, ss and ff. The worst gap was 0.7% at ss (259.16 against
+  258.30 ps, Z rising at 1.107 ns and 9.08 fF), and 0.74 ps at ff, where the
+  delay is near zero.
+- The hold switch closes at 10 ps and opens 100 ps before the TE_B ramp,
+  after a 2 ns hold.
+- The negative disable delay at slow TE_B ramps (-785 ps at tt, 2.51 ns,
+  5.5 fF, 1 to Z) follows from the netlist. The PMOS gated by TE_B cannot
+  carry the current that the 10 kohm pull draws through 0.12 V once it
+  starts to turn off. The 1 to Z transition follows the TE_B ramp rather
+  than the pull resistor (269 ps at 0.33 ns and 1428 ps at 2.5 ns).
+- The ebufn_2 enable and disable arcs have one output edge per side state
+  and no ``when`` groups, while the S arc of sg13g2_mux2_1 keeps one
+  ``when`` group per sense.
+- All 30 points of ``tests/cases/ci_sample.toml`` lie on the kit's own index
+  or on IOPadIn's added loads, at their corner.
+- A library written with the IO header reads in OpenSTA 3.1.0 and Yosys with
+  no warning, and the IO and stdcell thresholds come from the kit's headers
+  at every corner.
+
+The review did not run the sample against committed libraries, which did
+not exist yet, nor time the CI run. Both are in ``doc/results.md``. The
+default arcs that take the slowest side state at each point came after the
+review, when the side states of sg13g2_mux2_1 A0 were found to cross over,
+and were not reviewed.

@@ -7,6 +7,7 @@ from ufxtalk import kit as kitfacts
 from ufxtalk.characterise.cell import CellSpec
 from ufxtalk.characterise.fields import DeckFields
 from ufxtalk.function import expr
+from ufxtalk.function.arcs import Arc, ArcState
 
 CASES = Path(__file__).parent / "cases"
 
@@ -28,7 +29,9 @@ def hand_fields(kit, header):
 
     def make(cell):
         fake = SimpleNamespace(root=kit.root, spiceinit=kit.spiceinit, stdcell_spice=CASES / "hand_cells.spice")
-        spec = CellSpec(cell, "Y", "A", expr.parse("A"), ("Y", "A", "VDD", "VSS"), (0.12,), (0.05,))
+        arc = Arc("A", "Y", "combinational", expr.POSITIVE_UNATE,
+                  (ArcState((), "rise", "rise"), ArcState((), "fall", "fall")))
+        spec = CellSpec(cell, "Y", expr.parse("A"), None, ("Y", "A", "VDD", "VSS"), (0.12,), (0.05,), (arc,))
         return fake, DeckFields(fake, kitfacts.corner("tt"), header, spec)
 
     return make

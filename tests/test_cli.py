@@ -47,7 +47,7 @@ shell sleep 600
 """
 
 
-def sleeping_cell(runner, kit, corner, header, name):
+def sleeping_cell(runner, kit, corner, header, name, netlist=None):
     runner.watchdog["test"] = 900.0
     runner.run([Run(family="test", point="quick", deck=QUICK, folder="quick"),
                 Run(family="test", point="sleeping", deck=SLEEPING, folder="sleeping")])
@@ -132,7 +132,7 @@ def test_narrower_run_keeps_a_fuller_library(tmp_path, capsys, no_kit):
 
 
 def test_left_out_cell_keeps_a_fuller_library(tmp_path, capsys, monkeypatch):
-    def misses(runner, kit, corner, header, cell):
+    def misses(runner, kit, corner, header, cell, netlist=None):
         raise RefinementError(f"{cell} misses", None)
     monkeypatch.setattr(cellloop, "characterise_cell", misses)
     library = tmp_path / "build" / "lib" / "tt" / "ufxtalk_stdcell_tt.lib"
@@ -145,7 +145,8 @@ def test_left_out_cell_keeps_a_fuller_library(tmp_path, capsys, monkeypatch):
         "as it is (remove it to accept fewer cells, or give another --out)"]
     assert library.read_text() == TWO_CELLS
     summary = json.loads((tmp_path / "build" / "characterise" / "tt" / "summary.json").read_text())
-    assert summary["left_out"] == {"sg13g2_a21oi_1": "sg13g2_a21oi_1 misses", "sg13g2_buf_8": "sg13g2_buf_8 misses"}
+    assert summary["left_out"] == {cell: f"{cell} misses" for cell in (
+        "sg13g2_IOPadIn", "sg13g2_a21oi_1", "sg13g2_buf_8", "sg13g2_ebufn_2", "sg13g2_mux2_1")}
 
 
 # HELP
@@ -154,14 +155,34 @@ def test_help_covers_every_option_the_kit_and_the_run_time(capsys):
     parser = cli.build_parser()
     step = next(action for action in parser._actions if action.dest == "command").choices["characterise"]
     options = [action for action in step._actions if action.dest != "help"]
-    assert {action.dest for action in options} == {"corner", "cells", "kit", "jobs", "out", "fresh"}
+    assert {action.dest for action in options} == {"corner", "cells", "kit", "jobs", "out", "fresh", "sample",
+                                                   "committed"}
     assert all(action.help for action in options)
 
     with pytest.raises(SystemExit) as stop:
         cli.main(["characterise", "--help"])
     assert stop.value.code == 0
     text = " ".join(capsys.readouterr().out.split())
-    assert "$PDK_ROOT" in text and "12 minutes on two cores" in text
+    assert "$PDK_ROOT" in text and "minutes per corner on two cores" in text
+
+
+# SAMPLE AND PLAYBACK
+
+def test_sample_without_committed_library_fails(tmp_path, capsys):
+    missing = tmp_path / "none"
+    assert characterise(tmp_path, "--sample", "tests/cases/ci_sample.toml", "--committed", str(missing)) == 1
+    assert error_lines(capsys.readouterr().err) == [
+        f"ufxtalk: committed library {missing}/ufxtalk_stdcell_ff.lib is missing"]
+
+
+def test_sample_file_that_is_missing_fails(tmp_path, capsys):
+    assert characterise(tmp_path, "--sample", str(tmp_path / "none.toml")) == 1
+    assert error_lines(capsys.readouterr().err) == [f"ufxtalk: sample file {tmp_path}/none.toml is missing"]
+
+
+def test_playback_without_library_fails(tmp_path, capsys):
+    assert cli.main(["playback", "--libraries", str(tmp_path), "--out", str(tmp_path / "build")]) == 1
+    assert error_lines(capsys.readouterr().err) == [f"ufxtalk: library {tmp_path}/ufxtalk_stdcell_tt.lib is missing"]
 
 
 # INTERRUPTION

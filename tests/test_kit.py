@@ -100,8 +100,11 @@ def test_garbled_header_attributes_fail():
 
 # CELL FACTS
 
-def test_function_index_ports_and_area(kit):
-    assert kitfacts.cell_function(kit, "tt", "sg13g2_a21oi_1", "Y") == "!((A1*A2)+B1)"
+def test_index_ports_supply_and_area(kit):
+    assert kitfacts.pin_supply(kit, "tt", "sg13g2_a21oi_1", "A1") == "vdd"
+    assert kitfacts.pin_supply(kit, "ss", "sg13g2_IOPadIn", "pad", library="io") == "iovdd"
+    assert kitfacts.subckt_ports(kit, "sg13g2_IOPadIn", library="io") == ("vss", "vdd", "iovss", "iovdd", "p2c", "pad")
+    assert kitfacts.cell_area(kit, "sg13g2_IOPadIn", library="io") == pytest.approx(80 * 180)
     slews, loads = kitfacts.cell_index(kit, "tt", "sg13g2_buf_8", "X")
     assert len(slews) == 7 and len(loads) == 7 and loads[-1] == pytest.approx(2.4)
     assert kitfacts.subckt_ports(kit, "sg13g2_a21oi_1") == ("Y", "A1", "A2", "B1", "VDD", "VSS")
@@ -112,6 +115,6 @@ def test_unknown_cell_fails(kit):
     with pytest.raises(kitfacts.KitError, match="sg13g2_nocell"):
         kitfacts.cell_area(kit, "sg13g2_nocell")
     with pytest.raises(kitfacts.KitError, match="sg13g2_nocell"):
-        kitfacts.cell_function(kit, "tt", "sg13g2_nocell", "Y")
+        kitfacts.pin_supply(kit, "tt", "sg13g2_nocell", "A")
     with pytest.raises(kitfacts.KitError, match="no pin Q"):
-        kitfacts.cell_function(kit, "tt", "sg13g2_buf_8", "Q")
+        kitfacts.pin_supply(kit, "tt", "sg13g2_buf_8", "Q")

@@ -7,7 +7,7 @@ from liberty.parser import parse_liberty
 
 from ufxtalk import kit as kitfacts
 from ufxtalk.characterise.cell import CellResult, CellSpec
-from ufxtalk.characterise.nldm import ArcTables, Quantity, pick_slowest
+from ufxtalk.characterise.nldm import DEFAULT, ArcTables, Quantity, Side, add_default
 from ufxtalk.characterise.pincap import PinCapacitance
 from ufxtalk.characterise.table import Grid, Point
 from ufxtalk.errors import LibertyError
@@ -21,11 +21,11 @@ LOADS = [0.001, 0.01, 0.1]
 def synthetic_cell():
     function = "!((A1*A2)+B1)"
     expression = expr.parse(function)
-    spec = CellSpec("sg13g2_a21oi_1", "Y", function, expression, ("Y", "A1", "A2", "B1", "VDD", "VSS"),
+    spec = CellSpec("sg13g2_a21oi_1", "Y", expression, None, ("Y", "A1", "A2", "B1", "VDD", "VSS"),
                     tuple(SLEWS), tuple(LOADS))
     cell = CellResult(spec, 9.072)
-    for pin in spec.inputs:
-        states = expr.sensitise(expression, pin)
+    for pin in ("A1", "A2", "B1"):
+        states = [Side(state.values, (("rise", "fall"), ("fall", "rise"))) for state in expr.sensitise(expression, pin)]
         values = {}
         for i, slew in enumerate(SLEWS):
             for j, load in enumerate(LOADS):
@@ -36,11 +36,11 @@ def synthetic_cell():
                     vector[Quantity(number, "rise_transition")] = base / 2
                     vector[Quantity(number, "cell_fall")] = base / 3
                     vector[Quantity(number, "fall_transition")] = base / 4
-                values[Point(slew, load)] = vector
+                values[Point(slew, load)] = add_default(vector, states)
         grid = Grid(SLEWS, LOADS, values, 0, [], [], 0)
-        arc = ArcTables(pin, "Y", states, grid, {})
-        for edge in ("rise", "fall"):
-            arc.default[edge] = pick_slowest([grid.table(Quantity(n, f"cell_{edge}")) for n in range(len(states))])
+        source = DEFAULT if len(states) > 1 else 0
+        arc = ArcTables(pin, "Y", "combinational", expr.NEGATIVE_UNATE, states, grid,
+                        {"rise": source, "fall": source})
         cell.arcs.append(arc)
         cell.capacitance[pin] = PinCapacitance(0.0031, 0.0033)
     return cell
@@ -69,11 +69,12 @@ def test_written_library_reads_back(header):
     assert expr.parse(str(output["function"])).to_liberty() == "!(A1&A2|B1)"
     assert float(output["max_capacitance"]) == pytest.approx(0.1)
 
-    # B1 has three side states: the default arc carries the slowest, state 2 (A1&!A2)
+    # B1 has three side states: the default arc carries the slowest at each point, here always
+    # state 2 (A1&!A2), and each state has its own `when` arc
     groups = timing_groups(library, "sg13g2_a21oi_1", "B1")
     default = [group for group in groups if "when" not in [a.name for a in group.attributes]]
     conditional = sorted(str(group["when"]).strip('"') for group in groups if group not in default)
-    assert len(default) == 1 and conditional == ["!A1&!A2", "!A1&A2"]
+    assert len(default) == 1 and conditional == ["!A1&!A2", "!A1&A2", "A1&!A2"]
     table = default[0].get_group("cell_rise")
     assert np.allclose(table.get_array("index_1")[0], SLEWS)
     values = table.get_array("values")
@@ -88,10 +89,9 @@ def test_single_side_state_has_no_when(header):
     assert len(groups) == 1
 
 
-def test_edges_from_different_side_states_keep_both_in_when_groups(header):
+def test_every_side_state_has_its_when_group_where_an_edge_has_several(header):
     cell = synthetic_cell()
     arc = cell.arcs[2]
-    arc.default["fall"] = 0
     groups = writer.timing_groups(arc, header)
     assert [group.attribute("when") for group in groups] == [None, '"!A1&!A2"', '"!A1&A2"', '"A1&!A2"']
 
@@ -99,7 +99,7 @@ def test_edges_from_different_side_states_keep_both_in_when_groups(header):
 def test_one_template_per_grid_shape(header):
     cell = synthetic_cell()
     loads = LOADS + [0.3]
-    values = {Point(slew, load): {Quantity(n, name): 1e-10 for n in range(3) for name in writer.DELAY_TABLES}
+    values = {Point(slew, load): {Quantity(n, name): 1e-10 for n in (DEFAULT, 0, 1, 2) for name in writer.DELAY_TABLES}
               for slew in SLEWS for load in loads}
     wide = dataclasses.replace(cell, spec=dataclasses.replace(cell.spec, name="wide"), arcs=[
         dataclasses.replace(arc, grid=Grid(SLEWS, loads, values, 0, [], [], 0)) for arc in cell.arcs])
@@ -152,3 +152,69 @@ def test_cell_without_arcs_fails(header):
 def test_cell_given_twice_fails(header):
     with pytest.raises(LibertyError, match="sg13g2_a21oi_1 is given more than once"):
         render(header, [synthetic_cell(), synthetic_cell()])
+
+
+# THREE-STATE AND IO CELLS
+
+def one_edge_arc(pin, timing_type, sense, sides):
+    values = {Point(slew, load): {Quantity(n, name): (200 + 10 * n + i + 7 * j) * 1e-12
+                                  for n, side in enumerate(sides) for edge, _ in side.edges
+                                  for name in (f"cell_{edge}", f"{edge}_transition")}
+              for i, slew in enumerate(SLEWS) for j, load in enumerate(LOADS)}
+    default = {edge: n for n, side in enumerate(sides) for edge, _ in side.edges}
+    return ArcTables(pin, "Z", timing_type, sense, sides, Grid(SLEWS, LOADS, values, 0, [], [], 0), default)
+
+
+def three_state_cell():
+    spec = CellSpec("sg13g2_ebufn_2", "Z", expr.parse("A"), expr.parse("TE_B"), ("Z", "A", "TE_B", "VDD", "VSS"),
+                    tuple(SLEWS), tuple(LOADS))
+    cell = CellResult(spec, 18.144)
+    cell.arcs = [
+        one_edge_arc("A", "combinational", expr.POSITIVE_UNATE,
+                     [Side((("TE_B", False),), (("rise", "rise"), ("fall", "fall")))]),
+        one_edge_arc("TE_B", "three_state_enable", expr.NEGATIVE_UNATE,
+                     [Side((("A", False),), (("fall", "fall"),)), Side((("A", True),), (("rise", "fall"),))]),
+        one_edge_arc("TE_B", "three_state_disable", expr.POSITIVE_UNATE,
+                     [Side((("A", False),), (("rise", "rise"),)), Side((("A", True),), (("fall", "rise"),))]),
+    ]
+    cell.capacitance = {"A": PinCapacitance(0.003, 0.003), "TE_B": PinCapacitance(0.006, 0.0062),
+                        "Z": PinCapacitance(0.0051, 0.0053)}
+    return cell
+
+
+def test_three_state_output_carries_its_condition_capacitance_and_one_group_per_kind(header):
+    library = parse_liberty(render(header, [three_state_cell()]))
+    output = library.get_group("cell", "sg13g2_ebufn_2").get_group("pin", "Z")
+    assert str(output["three_state"]).strip('"') == "TE_B"
+    assert float(output["rise_capacitance"]) == pytest.approx(0.0051)
+    assert float(output["fall_capacitance"]) == pytest.approx(0.0053)
+    kinds = [(str(group["related_pin"]).strip('"'), str(group["timing_type"]), str(group["timing_sense"]),
+              group["when"]) for group in output.get_groups("timing")]
+    assert kinds == [("A", "combinational", "positive_unate", None),
+                     ("TE_B", "three_state_enable", "negative_unate", None),
+                     ("TE_B", "three_state_disable", "positive_unate", None)]
+    enable = output.get_groups("timing")[1]
+    # cell_rise of the enable arc is the A=1 side state (number 1), cell_fall the A=0 one
+    assert enable.get_group("cell_rise").get_array("values")[0, 0] == pytest.approx(0.210)
+    assert enable.get_group("cell_fall").get_array("values")[0, 0] == pytest.approx(0.200)
+
+
+def test_io_library_names_its_supplies_and_the_pad_level(header):
+    cell = synthetic_cell()
+    cell.spec.swings = {"A1": "iovdd"}
+    text = writer.render_library(kitfacts.corner("ff"), dataclasses.replace(header, nom_voltage=1.32,
+                                                                             nom_temperature=-40.0),
+                                 [cell], "ufxtalk characterise", "io")
+    library = parse_liberty(text)
+    assert library.args[0] == "ufxtalk_io_ff"
+    assert "voltage_map (iovdd,3.6);" in text.replace(" ", "").replace("voltage_map(", "voltage_map (")
+    pad = library.get_group("cell", "sg13g2_a21oi_1").get_group("pin", "A1")
+    assert str(pad["input_voltage"]) == "pad" and str(pad["is_pad"]) == "true"
+    assert float(library.get_group("input_voltage", "pad")["vih"]) == pytest.approx(3.6)
+
+
+def test_load_index_short_of_max_capacitance_fails(header):
+    cell = synthetic_cell()
+    cell.spec.max_capacitance = 0.2
+    with pytest.raises(LibertyError, match="below max_capacitance 0.2"):
+        render(header, [cell])

@@ -1,14 +1,13 @@
 import pytest
 
-from ufxtalk.characterise import pincap, windows
+from ufxtalk.characterise import nldm, pincap, windows
 from ufxtalk.characterise.runner import Runner
 from ufxtalk.errors import SimulationError
-from ufxtalk.function import expr
 
 
 def test_pin_capacitance_is_charge_over_swing(hand_fields, tmp_path):
     fake, fields = hand_fields("swbuf")
-    state = expr.sensitise(fields.spec.expression, "A")[0]
+    state = nldm.sides_of(fields.spec.arcs[0])[0]
     rise, fall = pincap.pin_capacitance(Runner(fake, tmp_path, jobs=1), fields, "A", state)
     assert rise == pytest.approx(0.005, rel=0.01)
     assert fall == pytest.approx(0.005, rel=0.01)
@@ -24,7 +23,7 @@ def test_charge_of_wrong_sign_fails():
 
 def test_pin_capacitance_needs_a_settled_output(hand_fields, tmp_path, monkeypatch):
     fake, fields = hand_fields("swbuf")
-    state = expr.sensitise(fields.spec.expression, "A")[0]
+    state = nldm.sides_of(fields.spec.arcs[0])[0]
     monkeypatch.setattr(windows, "SETTLE_OHMS", 0.0)
 
     # The pull-up closes 100 ps into the 200 ps ramp, and Y then nears the rail with a 100 ps

@@ -16,10 +16,13 @@ class Terminated(KeyboardInterrupt):
 
 
 def characterise(arguments):
-    from .characterise.cell import CELLS, characterise_cell
+    if arguments.sample:
+        return sample(arguments)
+    from .characterise.cell import DRIVERS, IO, characterise_cell
     from .characterise.progress import Progress
     from .characterise.runner import Runner
     from .liberty import writer
+    from .netlists import write_io_netlist
 
     # CHECKS BEFORE ANY WORK
     if not shutil.which("ngspice"):
@@ -27,46 +30,46 @@ def characterise(arguments):
     corner = kitfacts.corner(arguments.corner)
     out = Path(arguments.out)
     runs = prepare_folder(out / "runs" / corner.name)
-    libraries = prepare_folder(out / "lib" / corner.name)
+    library_folder = prepare_folder(out / "lib" / corner.name)
     reports = prepare_folder(out / "characterise" / corner.name)
     cells = sorted(set(arguments.cells))
     command = f"ufxtalk characterise --corner {corner.name}"
-    if cells != sorted(CELLS):
+    if cells != sorted(DRIVERS):
         command += " --cells " + " ".join(cells)
-    library = libraries / f"{writer.library_name(corner.name)}.lib"
+    kinds = sorted({DRIVERS[cell].library for cell in cells})
+    libraries = {kind: library_folder / f"{writer.library_name(corner.name, kind)}.lib" for kind in kinds}
 
     with RunLock(runs, command):
-        _keep_fuller_library(library, cells, "does not characterise")
+        for kind, library in libraries.items():
+            _keep_fuller_library(library, [cell for cell in cells if DRIVERS[cell].library == kind],
+                                 "does not characterise")
         kit = kitfacts.open_kit(arguments.kit)
-        header = kitfacts.stdcell_header(kit, corner.name)
-        writer.check_corner(corner, header)
+        headers = {kind: (kitfacts.io_header if kind == IO else kitfacts.stdcell_header)(kit, corner.name)
+                   for kind in kinds}
+        for header in headers.values():
+            writer.check_corner(corner, header)
+        netlist = None
+        if IO in kinds:
+            netlist = write_io_netlist(kit, prepare_folder(out / "netlists") / "sg13g2_IOPadIn.sp").resolve()
 
         progress = Progress(sys.stderr)
         try:
             runner = Runner(kit, runs, jobs=arguments.jobs, fresh=arguments.fresh, progress=progress)
             progress.line(f"characterising {', '.join(cells)} at {corner.name} on {runner.jobs} workers in {runs}")
-            written, left_out, summary = [], {}, {}
+            written, left_out, summary = {kind: [] for kind in kinds}, {}, {}
             for cell in cells:
+                kind = DRIVERS[cell].library
                 before = runner.stats.transients
                 try:
-                    result = characterise_cell(runner, kit, corner, header, cell)
+                    result = characterise_cell(runner, kit, corner, headers[kind], cell,
+                                               netlist if kind == IO else None)
                 except (RefinementError, SideStateError) as error:
                     left_out[cell] = str(error)
                     progress.line(f"{cell} left out of the library: {error}")
                     continue
-                written.append(result)
-                summary[cell] = {
-                    "transients": runner.stats.transients - before,
-                    "arcs": {
-                        arc.pin: {
-                            "side_states": [state.when() or "1" for state in arc.states],
-                            "default": {edge: arc.states[number].when() or "1" for edge, number in arc.default.items()},
-                            "index_1": arc.grid.index_1, "index_2": arc.grid.index_2,
-                            "added_1": arc.grid.added_1, "added_2": arc.grid.added_2,
-                            "rounds": arc.grid.rounds, "check_points": arc.grid.checked,
-                        } for arc in result.arcs
-                    },
-                }
+                written[kind].append(result)
+                summary[cell] = {"transients": runner.stats.transients - before,
+                                 "arcs": [_arc_summary(arc) for arc in result.arcs]}
             elapsed = progress.clock() - progress.start
         finally:
             progress.close()
@@ -83,15 +86,137 @@ def characterise(arguments):
             },
         }
         write_atomic(reports / "summary.json", json.dumps(report, indent=1) + "\n")
-        _keep_fuller_library(library, [cell.spec.name for cell in written], "left out")
-        write_atomic(library, writer.render_library(corner, header, written, command))
+        for kind, library in libraries.items():
+            _keep_fuller_library(library, [cell.spec.name for cell in written[kind]], "left out")
+            write_atomic(library, writer.render_library(corner, headers[kind], written[kind], command, kind))
 
-    print(f"wrote {library} ({len(written)} cells, {runner.stats.transients} transients, "
-          f"{runner.stats.count()} decks run and {runner.stats.reused} reused, "
-          f"{elapsed:.0f} s on {runner.jobs} workers)")
+    for kind, library in libraries.items():
+        print(f"wrote {library} ({len(written[kind])} cells)")
+    print(f"{runner.stats.transients} transients, {runner.stats.count()} decks run and {runner.stats.reused} "
+          f"reused, {elapsed:.0f} s on {runner.jobs} workers")
     for cell, reason in left_out.items():
         print(f"left out: {cell}: {reason}")
     return 0
+
+
+def sample(arguments):
+    from liberty.parser import parse_liberty
+
+    from .characterise.cell import DRIVERS, IO, STDCELL
+    from .characterise.progress import Progress
+    from .characterise.runner import Runner
+    from .characterise.sample import read_sample, recapacitate, resimulate, sample_library_path
+    from .liberty.tree import Comment, render
+    from .netlists import write_io_netlist
+
+    if not shutil.which("ngspice"):
+        raise SimulationError("ngspice is not on PATH")
+    chosen = read_sample(arguments.sample)
+    committed = Path(arguments.committed)
+    out = Path(arguments.out)
+    folder = prepare_folder(out / "sample")
+    kit = kitfacts.open_kit(arguments.kit)
+    netlist = write_io_netlist(kit, prepare_folder(out / "netlists") / "sg13g2_IOPadIn.sp").resolve()
+    command = f"ufxtalk characterise --sample {arguments.sample}"
+    progress = Progress(sys.stderr)
+    written = []
+    try:
+        for corner_name in chosen.corners():
+            corner = kitfacts.corner(corner_name)
+            runs = prepare_folder(out / "runs" / "sample" / corner.name)
+            with RunLock(runs, command):
+                headers = {STDCELL: kitfacts.stdcell_header(kit, corner.name), IO: kitfacts.io_header(kit, corner.name)}
+                libraries = {}
+                for kind in (STDCELL, IO):
+                    path = sample_library_path(committed, corner.name, kind)
+                    if not path.is_file():
+                        raise CharacterisationError(f"committed library {path} is missing")
+                    libraries[kind] = (path, parse_liberty(path.read_text()))
+                runner = Runner(kit, runs, jobs=arguments.jobs, fresh=arguments.fresh, progress=progress)
+                entries, capacitances = 0, 0
+                for item in chosen.arcs:
+                    if item.corner != corner.name:
+                        continue
+                    progress.begin(f"{corner.name} {item.cell} {item.related_pin} {item.timing_type}")
+                    library = libraries[DRIVERS[item.cell].library][1]
+                    entries += resimulate(runner, kit, corner, headers, netlist, library, item)
+                for item in chosen.pins:
+                    if item.corner != corner.name:
+                        continue
+                    progress.begin(f"{corner.name} {item.cell}/{item.pin} capacitance")
+                    recapacitate(runner, kit, corner, headers, netlist, libraries[DRIVERS[item.cell].library][1], item)
+                    capacitances += 1
+                for kind, (path, library) in libraries.items():
+                    comment = Comment(
+                        f"Sample written by `{command}`: {path} with the sample's table entries and pin",
+                        "capacitances simulated afresh in ufxtalk's own ngspice runs; every other value is copied from it.")
+                    target = sample_library_path(folder, corner.name, kind)
+                    write_atomic(target, render(comment) + str(library))
+                    written.append(target)
+                progress.line(f"{corner.name}: {entries} table entries and {capacitances} pin capacitances "
+                              f"simulated afresh, {runner.stats.transients} transients in {runner.stats.count()} decks")
+    finally:
+        progress.close()
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
+def _arc_summary(arc):
+    return {
+        "pin": arc.pin, "timing_type": arc.timing_type,
+        "side_states": [side.when() or "1" for side in arc.sides],
+        "default": {edge: "slowest at each point" if number < 0 else arc.sides[number].when() or "1"
+                    for edge, number in arc.default.items()},
+        "index_1": arc.grid.index_1, "index_2": arc.grid.index_2,
+        "added_1": arc.grid.added_1, "added_2": arc.grid.added_2,
+        "rounds": arc.grid.rounds, "check_points": arc.grid.checked,
+    }
+
+
+def playback(arguments):
+    from liberty.parser import parse_liberty
+
+    from .characterise.playback import playback_disable, read_limits, worst
+    from .characterise.progress import Progress
+    from .characterise.runner import Runner
+    from .liberty.writer import library_name
+
+    if not shutil.which("ngspice"):
+        raise SimulationError("ngspice is not on PATH")
+    corner = kitfacts.corner(arguments.corner)
+    share, seconds = read_limits(arguments.limits)
+    path = Path(arguments.libraries) / f"{library_name(corner.name)}.lib"
+    if not path.is_file():
+        raise CharacterisationError(f"library {path} is missing")
+    library = parse_liberty(path.read_text())
+    kit = kitfacts.open_kit(arguments.kit)
+    header = kitfacts.stdcell_header(kit, corner.name)
+    runs = prepare_folder(Path(arguments.out) / "runs" / "playback" / corner.name)
+    progress = Progress(sys.stderr)
+    try:
+        with RunLock(runs, f"ufxtalk playback --corner {corner.name}"):
+            runner = Runner(kit, runs, jobs=arguments.jobs, fresh=True, progress=progress)
+            comparisons = playback_disable(runner, kit, corner, header, library, share, seconds,
+                                           _existing(arguments.header), _existing(arguments.netlist))
+    finally:
+        progress.close()
+    for item in comparisons:
+        print(f"{item.cell} {item.related} {item.table} when {item.when or '-'} at {item.kind} point "
+              f"({item.point[0]:g}, {item.point[1]:g}): table {item.table_seconds * 1e12:.2f} ps, "
+              f"ngspice {item.ngspice_seconds * 1e12:.2f} ps, ratio {item.ratio:.3f}")
+    print(f"disable_points = {len(comparisons)}")
+    print(f"disable_error_ratio = {worst(comparisons).ratio:.4f}")
+    return 0
+
+
+def _existing(name):
+    if name is None:
+        return None
+    path = Path(name).resolve()
+    if not path.is_file():
+        raise CharacterisationError(f"{name} is missing")
+    return path
 
 
 def function(arguments):
@@ -122,7 +247,7 @@ def _jobs(text):
 
 
 def build_parser():
-    from .characterise.cell import CELLS
+    from .characterise.cell import DRIVERS
 
     parser = argparse.ArgumentParser(
         prog="ufxtalk",
@@ -132,18 +257,19 @@ def build_parser():
     step = commands.add_parser(
         "characterise", help="characterise cells in ngspice and write Liberty",
         description="Characterise NLDM timing and pin capacitance in ngspice on the kit's transistor "
-                    "netlists, and write OUT/lib/CORNER/ufxtalk_stdcell_CORNER.lib with a summary in "
+                    "netlists (the generated one for sg13g2_IOPadIn), and write "
+                    "OUT/lib/CORNER/ufxtalk_stdcell_CORNER.lib and ufxtalk_io_CORNER.lib with a summary in "
                     "OUT/characterise/CORNER/summary.json.",
         epilog="The kit is found under $PDK_ROOT, the folder that holds ihp-sg13g2, and ngspice must be "
-               "on PATH. Both cells at tt take about 12 minutes on two cores (7,328 transients). "
+               "on PATH. The five drivers take about 50 minutes per corner on two cores. "
                "A deck that finished in OUT/runs/CORNER is reused while its text, its .spiceinit, the "
-               "kit files that it includes and the ngspice build are unchanged. Ctrl-C ends the "
+               "files that it includes and the ngspice build are unchanged. Ctrl-C ends the "
                "ngspice runs, removes their folders and keeps the finished ones for the next run. "
                "One run at a time may use OUT for a corner.")
     step.add_argument("--corner", default="tt", choices=sorted(kitfacts.CORNERS),
                       help="kit corner: MOS section, supply and temperature (default: tt)")
-    step.add_argument("--cells", nargs="+", default=sorted(CELLS), choices=sorted(CELLS), metavar="CELL",
-                      help=f"cells to characterise, of {', '.join(sorted(CELLS))} (default: all). A run of "
+    step.add_argument("--cells", nargs="+", default=sorted(DRIVERS), choices=sorted(DRIVERS), metavar="CELL",
+                      help=f"cells to characterise, of {', '.join(sorted(DRIVERS))} (default: all). A run of "
                            "fewer cells will not replace a library that holds others")
     step.add_argument("--kit", default=kitfacts.KIT_NAME,
                       help=f"kit folder under $PDK_ROOT (default: {kitfacts.KIT_NAME}, the only kit supported)")
@@ -153,7 +279,32 @@ def build_parser():
                       help="folder for run folders, libraries and summaries (default: build)")
     step.add_argument("--fresh", action="store_true",
                       help="rerun every deck, even one that finished in an earlier run")
+    step.add_argument("--sample", metavar="FILE",
+                      help="simulate afresh only the arcs, points and pins that FILE names, at every corner it "
+                           "names, and write OUT/sample/ as copies of the committed libraries with those values "
+                           "replaced (--corner and --cells do not apply)")
+    step.add_argument("--committed", default="libraries",
+                      help="folder of the committed libraries that --sample starts from (default: libraries)")
     step.set_defaults(handler=characterise)
+
+    step = commands.add_parser(
+        "playback", help="compare the three-state disable tables of a written library with fresh ngspice runs",
+        description="Simulate every three_state_disable table of LIBRARIES/ufxtalk_stdcell_CORNER.lib afresh at "
+                    "one grid point and at the centre of one cell, and print each comparison and the worst "
+                    "error as a share of the specification's arc bound (disable_error_ratio, 1.0 is the bound).",
+        epilog="signoff does not simulate disable arcs, so this is our own check of them. Every run is fresh.")
+    step.add_argument("--corner", default="tt", choices=sorted(kitfacts.CORNERS), help="kit corner (default: tt)")
+    step.add_argument("--libraries", default="libraries", help="folder of the libraries (default: libraries)")
+    step.add_argument("--limits", default="signoff/ufxtalk.limits.toml",
+                      help="the specification's limits file (default: signoff/ufxtalk.limits.toml)")
+    step.add_argument("--header", help="SPICE file of model lines, temperature and parameters that takes the "
+                                       "place of the corner's model lines (signoff's $SIGNOFF_HEADER)")
+    step.add_argument("--netlist", help="SPICE netlist of the cells that takes the place of the kit's "
+                                        "(signoff's $SIGNOFF_NETLIST)")
+    step.add_argument("--kit", default=kitfacts.KIT_NAME, help=argparse.SUPPRESS)
+    step.add_argument("--jobs", type=_jobs, default=None, help="ngspice runs at once (default: the cores)")
+    step.add_argument("--out", default="build", help="folder for the run folders (default: build)")
+    step.set_defaults(handler=playback)
 
     step = commands.add_parser(
         "function", help="print the pins, arcs and holding states that a Liberty or ALF file gives",

@@ -71,8 +71,25 @@ class Kit:
         return self.stdcell / "spice" / "sg13g2_stdcell.spice"
 
     @property
+    def io_spice(self):
+        return self.io / "spice" / "sg13g2_io.spi"
+
+    @property
     def stdcell_lef(self):
         return self.stdcell / "lef" / "sg13g2_stdcell.lef"
+
+    @property
+    def io_lef(self):
+        return self.io / "lef" / "sg13g2_io.lef"
+
+    def spice(self, library="stdcell"):
+        return self.io_spice if library == "io" else self.stdcell_spice
+
+    def lef(self, library="stdcell"):
+        return self.io_lef if library == "io" else self.stdcell_lef
+
+    def liberty(self, corner_name, library="stdcell"):
+        return self.io_liberty(corner_name) if library == "io" else self.stdcell_liberty(corner_name)
 
     def stdcell_liberty(self, corner_name):
         return self.stdcell / "lib" / f"{corner(corner_name).stdcell_lib}.lib"
@@ -266,54 +283,48 @@ def io_header(kit, corner_name):
     return header_facts(_read_library(str(path)), str(path))
 
 
-def cell_function(kit, corner_name, cell, pin):
-    """Function string of an output pin. With the grid index, the only item read from a
-    cell's kit Liberty entry."""
-    path, group = _cell_group(kit, corner_name, cell)
-    try:
-        pin_group = group.get_group("pin", pin)
-    except Exception:
-        pin_group = None
-    if pin_group is None:
-        raise KitError(f"{path}: cell {cell} has no pin {pin}")
-    try:
-        function = pin_group["function"]
-    except KeyError:
-        function = None
-    if function is None:
-        raise KitError(f"{path}: pin {cell}/{pin} has no function")
-    return _plain(function)
-
-
 # LEF AREA
 
-def cell_area(kit, cell):
-    text = kit.stdcell_lef.read_text()
+def cell_area(kit, cell, library="stdcell"):
+    lef = kit.lef(library)
+    if not lef.is_file():
+        raise KitError(f"kit LEF {lef} is missing")
+    text = lef.read_text()
     match = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", text, re.M | re.S)
     if not match:
-        raise KitError(f"{kit.stdcell_lef.name}: macro {cell} is missing")
+        raise KitError(f"{lef.name}: macro {cell} is missing")
     size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", match.group(1), re.M)
     if not size:
-        raise KitError(f"{kit.stdcell_lef.name}: macro {cell} has no SIZE")
+        raise KitError(f"{lef.name}: macro {cell} has no SIZE")
     return float(size.group(1)) * float(size.group(2))
 
 
-def _cell_group(kit, corner_name, cell):
-    path = kit.stdcell_liberty(corner_name)
-    library = _read_library(str(path))
+def _subgroup(group, kind, name):
     try:
-        group = library.get_group("cell", cell)
+        return group.get_group(kind, name)
     except Exception:
-        group = None
+        return None
+
+
+def _cell_group(kit, corner_name, cell, library="stdcell"):
+    path = kit.liberty(corner_name, library)
+    group = _subgroup(_read_library(str(path)), "cell", cell)
     if group is None:
         raise KitError(f"{path}: cell {cell} is missing")
     return path, group
 
 
-def cell_index(kit, corner_name, cell, pin):
+def _pin_group(kit, corner_name, cell, pin, library="stdcell"):
+    path, group = _cell_group(kit, corner_name, cell, library)
+    pin_group = _subgroup(group, "pin", pin)
+    if pin_group is None:
+        raise KitError(f"{path}: cell {cell} has no pin {pin}")
+    return path, group, pin_group
+
+
+def cell_index(kit, corner_name, cell, pin, library="stdcell"):
     """Index values of the first cell_rise table of an output pin, the kit's grid for the cell."""
-    path, group = _cell_group(kit, corner_name, cell)
-    pin_group = group.get_group("pin", pin)
+    path, _, pin_group = _pin_group(kit, corner_name, cell, pin, library)
     for timing in pin_group.get_groups("timing"):
         for table in timing.get_groups("cell_rise"):
             try:
@@ -326,9 +337,29 @@ def cell_index(kit, corner_name, cell, pin):
 
 # SPICE PORTS
 
-def subckt_ports(kit, cell):
-    text = kit.stdcell_spice.read_text()
+def subckt_ports(kit, cell, library="stdcell"):
+    spice = kit.spice(library)
+    text = spice.read_text()
     match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
     if not match:
-        raise KitError(f"{kit.stdcell_spice.name}: subcircuit {cell} is missing")
+        raise KitError(f"{spice.name}: subcircuit {cell} is missing")
     return tuple(match.group(1).split())
+
+
+def pin_supply(kit, corner_name, cell, pin, library="stdcell"):
+    """Supply that sets an input pin's swing: the voltage_map name of its related_power_pin,
+    or vdd where the library names none."""
+    path, group, pin_group = _pin_group(kit, corner_name, cell, pin, library)
+    try:
+        related = pin_group["related_power_pin"]
+    except KeyError:
+        related = None
+    if related is None:
+        return "vdd"
+    related = _plain(related)
+    supplies = {_plain(item.args[0]) for item in group.get_groups("pg_pin")}
+    if related not in supplies:
+        raise KitError(f"{path}: pin {cell}/{pin} names related_power_pin {related}, which is no pg_pin")
+    if related not in ("vdd", "iovdd"):
+        raise KitError(f"{path}: pin {cell}/{pin} is supplied by {related}, neither vdd nor iovdd")
+    return related

@@ -20,8 +20,9 @@ from .reuse import ReuseKeys, forget_results, load_result, store_result
 # Twenty times the median run time of each deck family, measured with ngspice 45 at tt on this
 # project's machine (doc/results.md names the run). A run that reaches it has failed.
 WATCHDOG_SECONDS = {
-    "nldm": 25.0,
-    "pincap": 12.0,
+    "nldm": 29.0,       # median 1.458 s
+    "nldm_io": 50.0,    # median 2.523 s
+    "pincap": 15.0,     # median 0.754 s
 }
 
 ABORT_PATTERNS = (

@@ -9,7 +9,7 @@ from ..errors import RefinementError, TableError
 # Interpolation may take a third of the end-to-end bound of 5 % or 2 ps.
 BOUND_FRACTION = 0.015
 BOUND_ABSOLUTE = 0.6e-12        # seconds
-MAX_ROUNDS = 6                  # refinement rounds after the start grid
+MAX_ROUNDS = 8                  # refinement rounds after the start grid
 MAX_INDEX = 24                  # points per axis
 
 

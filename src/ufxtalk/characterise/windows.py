@@ -18,11 +18,13 @@ WINDOW_RETRIES = 2
 WINDOW_GROWTH = 4.0
 
 
-def edge_window(ramp, load_farad, factor=1.0):
-    settle = factor * (SETTLE_FLOOR + SETTLE_TAUS * SETTLE_OHMS * load_farad)
+def edge_window(ramp, load_farad, factor=1.0, start=START, ohms=None, taus=None):
+    ohms = SETTLE_OHMS if ohms is None else ohms
+    taus = SETTLE_TAUS if taus is None else taus
+    settle = factor * (SETTLE_FLOOR + taus * ohms * load_farad)
     return {
-        "t_start": START, "t_end": START + ramp, "tstop": START + ramp + settle,
-        "t_check": START + ramp + 0.99 * settle,
+        "t_start": start, "t_end": start + ramp, "tstop": start + ramp + settle,
+        "t_check": start + ramp + 0.99 * settle,
         "tstep": STEP_FLOOR, "tmax": STEP_FLOOR + STEP_PER_FARAD * load_farad + STEP_PER_RAMP * ramp,
     }
 

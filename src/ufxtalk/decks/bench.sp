@@ -6,8 +6,7 @@ ${models}
 .temp ${temp}
 
 * SUPPLIES
-vdd vdd 0 ${vdd}
-vss vss 0 0
+${supplies}
 
 * SIDE INPUTS
 ${side_sources}
@@ -19,9 +18,9 @@ vin ${pin} 0 pwl(0 0 1 0)
 xdut ${ports} ${cell}
 
 * OUTPUT LOAD
-cload ${output} 0 ${load}
+${load_line}
 
-* ANALYSES
+${fixture}* ANALYSES
 * Each edge is its own transient from the DC state, because an internal stack node that has
 * not settled after one edge moves the delay of the next.
 .control

@@ -6,10 +6,11 @@ from ..errors import LibertyError
 from .tree import Attribute, Comment, ComplexAttribute, Group, Values, number, number_list, quoted, render
 
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+DEFAULT = -1        # side state number of tables that take the slowest side state at each point
 
 
-def library_name(corner_name):
-    return f"ufxtalk_stdcell_{corner_name}"
+def library_name(corner_name, library="stdcell"):
+    return f"ufxtalk_{library}_{corner_name}"
 
 
 def template_name(rows, columns):
@@ -26,8 +27,8 @@ def check_corner(corner, header):
                            f"{header.nom_temperature} C, corner {corner.name} at {corner.vdd} V and {corner.temp} C")
 
 
-def render_library(corner, header, cells, command):
-    return render(header_comment(header, command), library_group(corner, header, cells))
+def render_library(corner, header, cells, command, library="stdcell"):
+    return render(header_comment(header, command), library_group(corner, header, cells, library))
 
 
 def header_comment(header, command):
@@ -38,7 +39,7 @@ def header_comment(header, command):
     )
 
 
-def library_group(corner, header, cells):
+def library_group(corner, header, cells, kind="stdcell"):
     check_corner(corner, header)
     names = [cell.spec.name for cell in cells]
     twice = sorted({name for name in names if names.count(name) > 1})
@@ -46,7 +47,7 @@ def library_group(corner, header, cells):
         raise LibertyError(f"cell {', '.join(twice)} is given more than once")
     conditions = _conditions_name(corner)
     load_value, load_unit = header.capacitive_load_unit
-    library = Group("library", library_name(corner.name), [
+    library = Group("library", library_name(corner.name, kind), [
         Attribute("delay_model", "table_lookup"),
         Attribute("time_unit", quoted(header.time_unit)),
         Attribute("voltage_unit", quoted(header.voltage_unit)),
@@ -73,6 +74,8 @@ def library_group(corner, header, cells):
         ]),
         Attribute("default_operating_conditions", conditions),
     ])
+    if kind == "io":
+        library.add(*io_supply_groups(corner))
     library.add(*template_groups(cells))
     library.add(*(cell_group(cell, header) for cell in sorted(cells, key=lambda item: item.spec.name)))
     return library
@@ -110,7 +113,20 @@ def cell_group(cell, header):
     return group
 
 
-def input_pin_group(cell, pin):
+def io_supply_groups(corner):
+    """The IO library's supplies, and the pad and core levels that its pins name."""
+    groups = [ComplexAttribute("voltage_map", name, value)
+              for name, value in (("vdd", corner.vdd), ("iovdd", corner.iovdd), ("iovss", 0.0), ("vss", 0.0))]
+    for name, high in (("pad", corner.iovdd), ("core", corner.vdd)):
+        groups.append(Group("input_voltage", name, [
+            Attribute("vil", 0.0), Attribute("vih", high), Attribute("vimin", 0.0), Attribute("vimax", high)]))
+    for name, high in (("pad", corner.iovdd), ("core", corner.vdd)):
+        groups.append(Group("output_voltage", name, [
+            Attribute("vol", 0.0), Attribute("voh", high), Attribute("vomin", 0.0), Attribute("vomax", high)]))
+    return groups
+
+
+def _capacitance_attributes(cell, pin):
     where = f"{cell.spec.name}/{pin}"
     if pin not in cell.capacitance:
         raise LibertyError(f"{where} has no measured capacitance")
@@ -120,12 +136,16 @@ def input_pin_group(cell, pin):
     except (TypeError, ValueError, LibertyError):
         raise LibertyError(f"{where} capacitance {cell.capacitance[pin]!r} "
                            "is not a (rise, fall) pair of numbers") from None
-    return Group("pin", pin, [
-        Attribute("direction", "input"),
-        Attribute("capacitance", values[0]),
-        Attribute("rise_capacitance", values[1]),
-        Attribute("fall_capacitance", values[2]),
-    ])
+    return [Attribute("capacitance", values[0]), Attribute("rise_capacitance", values[1]),
+            Attribute("fall_capacitance", values[2])]
+
+
+def input_pin_group(cell, pin):
+    group = Group("pin", pin, [Attribute("direction", "input")])
+    if cell.spec.swings.get(pin) == "iovdd":
+        group.add(Attribute("is_pad", "true"), Attribute("input_voltage", "pad"))
+    group.add(*_capacitance_attributes(cell, pin))
+    return group
 
 
 def output_pin_group(cell, header):
@@ -133,9 +153,19 @@ def output_pin_group(cell, header):
     try:
         group = Group("pin", spec.output, [
             Attribute("direction", "output"),
-            Attribute("function", quoted(spec.expression.to_liberty())),
-            Attribute("max_capacitance", max(arc.grid.index_2[-1] for arc in cell.arcs)),
+            Attribute("function", quoted(spec.function.to_liberty())),
         ])
+        if spec.three_state is not None:
+            group.add(Attribute("three_state", quoted(spec.three_state.to_liberty())))
+            group.add(*_capacitance_attributes(cell, spec.output))
+        if spec.library == "io":
+            group.add(Attribute("output_voltage", "core"))
+        maximum = spec.max_capacitance if spec.max_capacitance is not None else cell.arcs[0].grid.index_2[-1]
+        for arc in cell.arcs:
+            if arc.grid.index_2[-1] < maximum:
+                raise LibertyError(f"arc {arc.pin} load index ends at {arc.grid.index_2[-1]:g}, "
+                                   f"below max_capacitance {maximum:g}")
+        group.add(Attribute("max_capacitance", maximum))
         for arc in cell.arcs:
             group.add(*timing_groups(arc, header))
     except LibertyError as error:
@@ -144,15 +174,13 @@ def output_pin_group(cell, header):
 
 
 def timing_groups(arc, header):
-    """The default timing group, then a `when` group for every side state that is not the
-    default of both edges, when the arc has more than one side state."""
+    """The default timing group, then a `when` group for every side state where an output
+    edge has more than one. The default group takes each edge from its one side state, or
+    from the slowest side state at each point."""
     groups = [timing_group(arc, header)]
-    if len(arc.states) > 1:
-        defaults = _defaults(arc)
-        for number in range(len(arc.states)):
-            if defaults["rise"] == defaults["fall"] == number:
-                continue
-            groups.append(timing_group(arc, header, number))
+    several = any(sum(edge in dict(side.edges) for side in arc.sides) > 1 for edge in ("rise", "fall"))
+    if several:
+        groups += [timing_group(arc, header, number) for number in range(len(arc.sides))]
     return groups
 
 
@@ -165,15 +193,17 @@ def timing_group(arc, header, state_number=None):
         sense = arc.sense()
     else:
         number = _state_number(arc, state_number)
-        state = arc.states[number]
-        sources = {"rise": number, "fall": number}
-        group.add(Attribute("when", quoted(state.when())))
-        sense = state.sense
-    group.add(Attribute("timing_sense", sense), Attribute("timing_type", "combinational"))
+        side = arc.sides[number]
+        sources = {edge: number for edge, _ in side.edges}
+        group.add(Attribute("when", quoted(side.when())))
+        sense = side.sense if arc.timing_type == "combinational" else arc.sense()
+    group.add(Attribute("timing_sense", sense), Attribute("timing_type", arc.timing_type))
     grid = arc.grid
     template = template_name(len(grid.index_1), len(grid.index_2))
     for name in DELAY_TABLES:
         edge = "rise" if "rise" in name else "fall"
+        if edge not in sources or name not in arc.tables(sources[edge]):
+            continue
         try:
             group.add(delay_table_group(name, template, grid, grid.table((sources[edge], name)), header))
         except LibertyError as error:
@@ -181,24 +211,26 @@ def timing_group(arc, header, state_number=None):
     return group
 
 
-def _state_number(arc, value):
+def _state_number(arc, value, default=False):
     try:
         number = index(value)
     except TypeError:
         number = None
-    if number is None or not 0 <= number < len(arc.states):
-        raise LibertyError(f"arc {arc.pin}: side state {value!r} is not one of its {len(arc.states)}")
+    if default and number == DEFAULT:
+        return number
+    if number is None or not 0 <= number < len(arc.sides):
+        raise LibertyError(f"arc {arc.pin}: side state {value!r} is not one of its {len(arc.sides)}")
     return number
 
 
 def _defaults(arc):
-    if not arc.states:
+    if not arc.sides:
         raise LibertyError(f"arc {arc.pin} has no side states")
     defaults = {}
     for edge in ("rise", "fall"):
         if edge not in arc.default:
             raise LibertyError(f"arc {arc.pin} has no default side state for {edge}")
-        defaults[edge] = _state_number(arc, arc.default[edge])
+        defaults[edge] = _state_number(arc, arc.default[edge], default=True)
     return defaults
 
 

@@ -1,0 +1,113 @@
+import tomllib
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from ..errors import CharacterisationError
+from .cell import cell_spec
+from .fields import DeckFields
+from .nldm import DISABLE, arc_simulator, sides_of
+from .sample import _default_sources, _plain, _timing_groups, _when
+from .table import bilinear
+
+
+class Comparison(NamedTuple):
+    cell: str
+    related: str
+    when: str           # "" for the default group
+    table: str
+    point: tuple        # (index_1, index_2), library units
+    kind: str           # grid or between
+    table_seconds: float
+    ngspice_seconds: float
+    ratio: float        # error over the allowed error
+
+
+def read_limits(path):
+    """The specification's arc bound: a share and an absolute time, either of which passes."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacterisationError(f"limits file {path} is missing")
+    try:
+        limits = tomllib.loads(path.read_text())["limits"]
+        share, seconds = limits["arc_error_pct"] / 100.0, limits["arc_error_ps"] * 1e-12
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise CharacterisationError(f"{path}: no [limits] arc_error_pct and arc_error_ps ({error})") from None
+    if not (share > 0 and seconds > 0):
+        raise CharacterisationError(f"{path}: arc bounds must be positive")
+    return share, seconds
+
+
+def error_ratio(table_seconds, ngspice_seconds, share, seconds):
+    return abs(table_seconds - ngspice_seconds) / max(seconds, share * abs(ngspice_seconds))
+
+
+def playback_points(index_1, index_2):
+    """One grid point and the centre of one cell, both in the middle of the table."""
+    if len(index_1) < 2 or len(index_2) < 2:
+        raise CharacterisationError("a table needs two points on each axis to have a point between them")
+    i, j = (len(index_1) - 1) // 2, (len(index_2) - 1) // 2
+    grid = (index_1[i], index_2[j])
+    between = (0.5 * (index_1[i] + index_1[i + 1]), 0.5 * (index_2[j] + index_2[j + 1]))
+    return {"grid": grid, "between": between}
+
+
+def worst(comparisons):
+    if not comparisons:
+        raise CharacterisationError("no disable table was compared")
+    return max(comparisons, key=lambda item: item.ratio)
+
+
+def playback_disable(runner, kit, corner, header, library, share, seconds, deck_header=None, netlist=None):
+    """Every three_state_disable table of a library against fresh ngspice runs of the disable
+    deck, at one grid point and one point between. A deck header (models, temperature and
+    parameters) and a netlist given here stand in for the corner's model lines and the kit's
+    netlist, as when signoff runs this check on its own copies."""
+    comparisons = []
+    for group in library.get_groups("cell"):
+        cell = _plain(group.args[0])
+        for pin in group.get_groups("pin"):
+            disabled = [timing for timing in pin.get_groups("timing") if _plain(timing["timing_type"]) == DISABLE]
+            for related in sorted({_plain(timing["related_pin"]) for timing in disabled}):
+                comparisons += _playback_arc(runner, kit, corner, header, library, cell, _plain(pin.args[0]),
+                                             related, share, seconds, deck_header, netlist)
+    return comparisons
+
+
+def _playback_arc(runner, kit, corner, header, library, cell, output, related, share, seconds, deck_header,
+                  netlist):
+    where = f"playback {cell} {related} -> {output} at {corner.name}"
+    spec = cell_spec(kit, corner.name, cell)
+    arcs = [arc for arc in spec.arcs if arc.related == related and arc.timing_type == DISABLE]
+    if not arcs:
+        raise CharacterisationError(f"{where}: the cell has no disable arc from {related}")
+    sides = sides_of(arcs[0])
+    groups = _timing_groups(library, cell, output, related, DISABLE, where)
+    default, sources = _default_sources(groups, sides, where)
+    numbers = {side.when(): number for number, side in enumerate(sides)}
+
+    wanted = []
+    for group in groups:
+        for table in group.groups:
+            if table.group_name not in sources:
+                continue
+            index_1 = [float(value) for value in table.get_array("index_1")[0]]
+            index_2 = [float(value) for value in table.get_array("index_2")[0]]
+            number = sources[table.group_name] if group is default else numbers[_when(group)]
+            for kind, point in playback_points(index_1, index_2).items():
+                wanted.append((group, table, number, kind, point, index_1, index_2))
+
+    fields = DeckFields(kit, corner, header, spec, netlist)
+    if deck_header is not None:
+        fields.common["models"] = f".include {deck_header}"
+    measured = arc_simulator(runner, fields, related, DISABLE, sides)(sorted({item[4] for item in wanted}))
+    comparisons = []
+    for group, table, number, kind, point, index_1, index_2 in wanted:
+        values = np.array(table.get_array("values"), dtype=float) * header.time_scale
+        interpolated = bilinear(index_1, index_2, values, *point)
+        simulated = measured[point][(number, table.group_name)]
+        comparisons.append(Comparison(cell, related, _when(group) or "", table.group_name, point, kind,
+                                      interpolated, simulated,
+                                      error_ratio(interpolated, simulated, share, seconds)))
+    return comparisons

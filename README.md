@@ -2,14 +2,14 @@
 
 ufxtalk is a crosstalk delay and glitch calculator for the core-side nets of IO macros on IHP sg13g2 (sg13g2_io and the stdcells). It characterises its driver and receiver models in ngspice on the kit's own transistor netlists, writes them as Liberty that OpenSTA and Yosys read, and holds every figure to ngspice and to the kit's tables.
 
-This release characterises NLDM timing for sg13g2_buf_8 and sg13g2_a21oi_1 at the tt corner, and reads cell functions from Liberty and ALF into pin roles, arcs with every side state, and holding states. The rest of the plan stands, a row per part, in `signoff/pending`.
+This release characterises NLDM timing and pin capacitances of the five drivers (sg13g2_IOPadIn p2c, sg13g2_buf_8, sg13g2_a21oi_1, sg13g2_mux2_1 and sg13g2_ebufn_2 with its three-state arcs) at the tt, ss and ff corners, and reads cell functions from Liberty and ALF into pin roles, arcs with every side state, and holding states. The rest of the plan stands, a row per part, in `signoff/pending`.
 
 ## Set-up
 
-Install and run the main job (characterise the sample and write `build/lib/tt/ufxtalk_stdcell_tt.lib`):
+Install and run the main job, which simulates the fixed CI sample of the committed libraries afresh and writes it to `build/sample/`:
 
 ```sh
-python3 -m venv .venv && .venv/bin/pip install -q -e '.[test]' && .venv/bin/ufxtalk characterise --corner tt
+python3 -m venv .venv && .venv/bin/pip install -q -e '.[test]' && .venv/bin/ufxtalk characterise --sample tests/cases/ci_sample.toml
 ```
 
 Run the tests:
@@ -18,32 +18,42 @@ Run the tests:
 .venv/bin/python -m pytest -q
 ```
 
-The kit is found under `$PDK_ROOT` and ngspice must be on `PATH`. The main job runs 7,328 transients and takes about 12 minutes on two cores (747 s in the two-worker run of "Rebuild after the run-control change" in doc/results.md). It prints a line per finished arc, or a status line that it rewrites when it runs in a terminal. `ufxtalk characterise --help` lists every option.
+The kit is found under `$PDK_ROOT` and ngspice must be on `PATH`. The main job also writes the generated IOPadIn netlist to `build/netlists/`, which signoff simulates. It runs 112 transients and takes under a minute on two workers (50 s in the run of doc/results.md).
+
+The committed libraries in `libraries/` are the full characterisation, one run per corner:
+
+```
+ufxtalk characterise --corner tt        # then ss and ff
+cp build/lib/*/ufxtalk_*.lib libraries/
+```
+
+A corner runs about 18,000 transients. The fresh ff run took 887 s on seven workers and 5,772 s of ngspice time in all, so about 50 minutes on two cores. Each run prints a line per finished arc, or a status line that it rewrites when it runs in a terminal. `ufxtalk characterise --help` lists every option.
 
 ## Tools
 
 | tool | used for |
 |---|---|
-| the IHP sg13g2 kit under `$PDK_ROOT/ihp-sg13g2` | models, stdcell SPICE, LEF and Liberty header facts |
+| the IHP sg13g2 kit under `$PDK_ROOT/ihp-sg13g2` | models, stdcell and IO SPICE, LEF and Liberty header facts |
 | ngspice 45 | every measurement |
 | OpenSTA (`sta`) and Yosys | reading the written Liberty |
 | `signoff` | the project's sign-off |
 
-The sign-off is `signoff run signoff/ufxtalk.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every open item stands in `signoff/pending`, which holds the parts of the plan not built yet.
+The sign-off is `signoff run signoff/ufxtalk.toml`, run from the project's root after the main job. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every open item stands in `signoff/pending`, which holds the parts of the plan not built yet. signoff re-simulates the committed libraries at every corner, holds the CI sample to them (its rebuilt check) and runs our playback of the three-state disable arcs, which it does not simulate itself (`ufxtalk playback`).
 
 ## Layout
 
 | path | contents |
 |---|---|
-| `src/ufxtalk/kit.py` | kit paths, corners, Liberty header facts, cell functions, LEF area |
+| `src/ufxtalk/kit.py` | kit paths, corners, Liberty header facts, cell indexes, pin supplies, LEF area |
+| `src/ufxtalk/netlists.py` | the generated sg13g2_IOPadIn netlist |
 | `src/ufxtalk/errors.py` | one error class for each kind of known failure, under one base class |
 | `src/ufxtalk/files.py` | output folders, atomic writes and the run lock |
 | `src/ufxtalk/function/` | function strings, the internal form of a cell, the Liberty and ALF readers, arcs, holding states and the `function` report |
 | `src/ufxtalk/decks/` | ngspice bench template and the analysis blocks of each deck kind |
-| `src/ufxtalk/characterise/` | runner with watchdog and reuse, deck fields, edge windows, grid refinement, NLDM arcs, pin capacitance, the cell loop and progress |
+| `src/ufxtalk/characterise/` | runner with watchdog and reuse, deck fields, edge windows, grid refinement, NLDM and three-state arcs, pin capacitance, the driver table and cell loop, the CI sample, the disable playback and progress |
 | `src/ufxtalk/liberty/` | Liberty as a tree of groups and attributes, and the library writer |
-| `libraries/` | committed Liberty samples, each naming the command that wrote it |
-| `tests/cases/` | inputs that we wrote: hand circuits, a quick deck, and the function-reader cases in Liberty and ALF |
+| `libraries/` | the committed libraries, stdcell and IO at tt, ss and ff, each naming the command that wrote it |
+| `tests/cases/` | inputs that we wrote: hand circuits, a quick deck, the CI sample, and the function-reader cases in Liberty and ALF |
 | `tests/fixtures/` | files copied from elsewhere by `tests/fixtures/copy.sh` (the ALF test library) |
 | `tests/faults/` | planted bugs for signoff's faults check, each a patch that says so in its first lines |
 | `signoff/` | signoff configuration, its limits file and the pending list |
@@ -52,11 +62,25 @@ The sign-off is `signoff run signoff/ufxtalk.toml`. Only a run whose last line i
 ## Method notes
 
 - Each deck runs in its own folder with `PDK=ihp-sg13g2` and the kit's `.spiceinit`, to which `set num_threads=1` is appended.
-- The input is a straight ramp whose 0-100% time is the table slew divided by the kit header's slew threshold span (0.6 for the stdcells). Delays and slews are measured by the header's thresholds.
+- Corners follow the kit's corner sections and its Liberty conditions: tt (mos_tt, res_typ, 1.2 V, 3.3 V iovdd, 25 C), ss (mos_ss, res_wcs, 1.08 V, 3.0 V, 125 C) and ff (mos_ff, res_bcs, 1.32 V, 3.6 V, -40 C).
+- Arcs and side states come from the function reader on the kit's Liberty of the same corner.
+- The input is a straight ramp whose 0-100% time is the table slew divided by the kit header's slew threshold span (0.6 for the stdcells, 0.8 for the IO library). Delays and slews are measured by the header's thresholds, as a share of each pin's own swing (iovdd for the pad, vdd elsewhere).
 - Each input edge is its own transient from the DC state, because an internal node of a stack that has not settled moves the next edge's delay (doc/results.md gives the case).
-- The grid starts from the kit's index for each cell and gains points until bilinear interpolation is within 1.5% or 0.6 ps of a simulation at every edge midpoint and cell centre.
-- The side state with the largest delay is the default arc and the others are `when` arcs. A side state that is slower than the default at any grid point by more than the interpolation bound leaves the cell out of the library.
-- Pin capacitance is the charge drawn from the input source over each edge divided by the swing, with the output loaded at the middle of the kit's index.
+- The grid starts from the kit's index for each cell and gains points until bilinear interpolation is within 1.5% or 0.6 ps of a simulation at every edge midpoint and cell centre. sg13g2_IOPadIn adds loads of 0.48, 0.8 and 1.3 pF to the kit's index, which stops at 0.24 pF, because its written max_capacitance of 1.3 pF is set by the longest route we support (2 mm of Metal2 between two neighbours).
+- Where several side states make an output edge, every side state has its own `when` arc, and the default arc takes at each grid point the delay of the slowest of them with that side state's transition. The side states of sg13g2_mux2_1 A0 cross over (at tt and 1 fF the state with A1 high is 7 ps slower, and from 23 fF on the one with A1 low is), so no single side state could be the default. Refinement holds the default delays to the interpolation bound as well. The S arc of sg13g2_mux2_1 is non_unate by default and has a positive and a negative `when` arc.
+- An enable arc of sg13g2_ebufn_2 holds Z at the opposite rail through a 1 ohm switch that opens 100 ps before the TE_B ramp. A disable arc loads Z with the table's capacitor and 10 kohm to the opposite rail, and its delay ends when Z has moved 10% of vdd from its level before the edge. The delay is negative for slow TE_B ramps, because the driver weakens before TE_B reaches 50%.
+- Pin capacitance is the charge drawn from the input source over each edge divided by the swing, with the output loaded at the middle of the kit's index, under the first side state of the pin's first arc (the other inputs as low as the arc allows). The capacitance of Z is measured the same way with the driver off (TE_B high, A low).
+- Negative IOPadIn delays at slow rising pad ramps are expected, because the input stage switches near 0.59 V (tt) while the delay is measured from 50% of iovdd. Liberty and OpenSTA take them as they are.
+
+## Deviations from the kit
+
+| item | our model | reason and measured effect |
+|---|---|---|
+| sg13g2_IOPadIn netlist | generated at build time from the kit's `sg13g2_io.spi` (`src/ufxtalk/netlists.py`): `.global sub!` tied to 0 V, and the pad and secondary protection diodes call renamed copies of `dantenna` and `dpantenna` whose models lack `tt` | With the kit's diode cards ngspice 45 aborted ("timestep too small") 15 of 16 tt pad edges at 48 and 240 fF. The one case where both ran (0.6 ns rising into 1.3 pF) differs by 0.011 ps, and up to the kit runs' abort the delays agree within 0.34 ps (0.075%). A model override after the kit's `.lib` lines is ignored by ngspice, so signoff gets this netlist through its `[[cell]] netlist` key. |
+| sg13g2_IOPadIn load axis | up to 1.3 pF, past the kit's 0.24 pF | The longest supported route. signoff's reference check compares no IOPadIn table with the kit's, for want of a shipped table of the same range. |
+| sg13g2_IOPadIn pad capacitance | 0.111 pF at tt, against the kit's 0.221 pF | Charge over swing on the generated netlist, where signoff's own run gives the same (111.4 fF). We have not found what the kit's figure holds beyond the pad diodes. |
+| three_state_disable transitions | the slew of Z under the 10 kohm pull resistor | A disabled output drives nothing, but OpenSTA warns on a disable arc without transition tables. |
+| three_state_enable history | Z floats at the operating point and is held for 2 ns before the switch opens | A stack node of sg13g2_ebufn_2 between two off transistors keeps the level it had while Z floated and leaks away slowly, so the enable delay grows with the hold. At tt, 1.107 ns TE_B slew and 9.08 fF, Z rises after 130.8 ps following a 0.1 ns hold, 136.7 ps after 2 ns, 137.7 ps after 4 ns and 144.3 ps with Z held through the operating point (`doc/probes/issue4/enable_hold.sp`). signoff's own enable runs start from a floating operating point and hold Z for about 1.5 ns (136.1 ps at that point), so a table of the fully held case missed them by 5.1%. |
 
 ## Function reader
 

@@ -1,8 +1,64 @@
 # Results
 
-## NLDM at tt, sg13g2_buf_8 and sg13g2_a21oi_1
+## Five drivers at tt, ss and ff
 
-Every figure below comes from one CI run: `bash .ci/run` in a fresh clone of commit 20fa2cd with an empty HOME, pinned to two cores of the build machine (`taskset -c 0,1`), so the characterisation ran on 2 workers. Its characterisation summary is `build/characterise/tt/summary.json` and its signoff report `build/signoff/ufxtalk/report.json`. The library it wrote is equal to `libraries/ufxtalk_stdcell_tt.lib`, and signoff's `rebuilt` item found no entry that differs.
+The committed libraries hold sg13g2_IOPadIn (in `ufxtalk_io_CORNER.lib`) and sg13g2_buf_8, sg13g2_a21oi_1, sg13g2_mux2_1 and sg13g2_ebufn_2 (in `ufxtalk_stdcell_CORNER.lib`) at tt, ss and ff. Each was written by `ufxtalk characterise --corner CORNER --jobs 7` on this machine's eight cores, and its summary is `build/characterise/CORNER/summary.json` of that run. The tt and ss runs reused the decks of earlier runs of the same deck text, so only the ff run gives a time. No cell, arc or corner was left out.
+
+| corner | transients | decks run | decks reused | wall time | kit median error (signoff) |
+|---|---|---|---|---|---|
+| tt | 17,782 | 0 | 2,866 | 13 s | 3.35% |
+| ss | 17,458 | 1,148 | 1,601 | 400 s | 2.70% |
+| ff | 19,422 | 2,863 | 85 | 887 s (5,772 s of ngspice time) | 4.09% |
+
+The kit median is signoff's `reference` item over every delay and slew table of the stdcells that the kit ships at that corner. signoff compares no IOPadIn table with the kit's, because the kit ships none with our load range.
+
+### Grids
+
+Each arc starts from the kit's index at its corner (7 by 7 for the stdcells, 7 by 6 for IOPadIn, to which we add loads of 0.48, 0.8 and 1.3 pF). Points are added until bilinear interpolation is within 1.5% or 0.6 ps of a simulation at every edge midpoint and cell centre, for every side state and, where several side states make an edge, for the default delays. Each entry gives the final grid, the slews and loads added, and the refinement rounds.
+
+| arc | tt | ss | ff |
+|---|---|---|---|
+| sg13g2_IOPadIn pad to p2c | 16x11 (+9, +2), 3 rounds | 19x11 (+12, +2), 3 rounds | 15x9 (+8, +0), 2 rounds |
+| sg13g2_a21oi_1 A1 to Y | 15x11 (+8, +4), 4 rounds | 13x11 (+6, +4), 4 rounds | 14x12 (+7, +5), 4 rounds |
+| sg13g2_a21oi_1 A2 to Y | 12x10 (+5, +3), 4 rounds | 12x10 (+5, +3), 3 rounds | 13x10 (+6, +3), 3 rounds |
+| sg13g2_a21oi_1 B1 to Y | 16x12 (+9, +5), 4 rounds | 15x13 (+8, +6), 4 rounds | 16x13 (+9, +6), 4 rounds |
+| sg13g2_buf_8 A to X | 13x10 (+6, +3), 4 rounds | 12x11 (+5, +4), 4 rounds | 12x11 (+5, +4), 5 rounds |
+| sg13g2_ebufn_2 A to Z | 10x10 (+3, +3), 4 rounds | 9x10 (+2, +3), 3 rounds | 11x9 (+4, +2), 3 rounds |
+| sg13g2_ebufn_2 TE_B to Z, enable | 18x17 (+11, +10), 6 rounds | 13x14 (+6, +7), 5 rounds | 24x23 (+17, +16), 6 rounds |
+| sg13g2_ebufn_2 TE_B to Z, disable | 14x11 (+7, +4), 6 rounds | 16x14 (+9, +7), 4 rounds | 10x10 (+3, +3), 3 rounds |
+| sg13g2_mux2_1 A0 to X | 11x11 (+4, +4), 5 rounds | 11x11 (+4, +4), 5 rounds | 12x10 (+5, +3), 4 rounds |
+| sg13g2_mux2_1 A1 to X | 11x11 (+4, +4), 5 rounds | 11x11 (+4, +4), 5 rounds | 12x10 (+5, +3), 4 rounds |
+| sg13g2_mux2_1 S to X | 10x10 (+3, +3), 4 rounds | 10x10 (+3, +3), 3 rounds | 10x10 (+3, +3), 4 rounds |
+
+The enable arc at ff reached 24 by 23, one point short of the index limit of 24 per axis. Its delay bends where the enabled driver turns on during slow TE_B ramps.
+
+### Signoff
+
+`signoff run signoff/ufxtalk.toml` on the committed libraries, after the main job, ended in `SIGNOFF PASS`: 486 arc items, 57 liberty items, 15 logic items, 6 rebuilt items and the faults item passed. The worst between-point error of each cell, as signoff reports it against its own ngspice run:
+
+| cell | tt | ss | ff |
+|---|---|---|---|
+| sg13g2_IOPadIn | 1.24%, 1.4 ps (rise delay at 2675 ps, 640 fF) | 0.35%, 0.4 ps | 0.33%, 0.2 ps |
+| sg13g2_a21oi_1 | 1.62%, 4.0 ps (B1 fall slew, when !A1&A2) | 1.51%, 13.4 ps (B1 rise slew, when !A1&!A2) | 1.38%, 7.3 ps (B1 rise delay, when !A1&!A2) |
+| sg13g2_buf_8 | 0.67%, 2.6 ps | 0.56%, 5.1 ps | 0.49%, 1.0 ps |
+| sg13g2_ebufn_2 | 1.31%, 1.8 ps (TE_B enable, Z rising) | 1.15%, 3.4 ps (A fall delay) | 1.24%, 0.84 ps (TE_B enable, Z rising) |
+| sg13g2_mux2_1 | 1.00%, 0.46 ps | 0.87%, 1.0 ps | 0.70%, 2.0 ps (S fall delay, when !A0&A1) |
+
+Every one lies within the specification's 5% or 2 ps. Our playback of the three_state_disable tables (`ufxtalk playback`, signoff's `disable_playback` row) gave a worst error of 0.128 of that bound over the three corners.
+
+### Three-state decks
+
+- **Enable history.** The enable delay of sg13g2_ebufn_2 depends on how long Z was held before the edge. A node of its pull-down stack between two off transistors keeps the level it had while Z floated and leaks away slowly. `doc/probes/issue4/enable_hold.sp` (results in `enable_hold.txt`) holds Z low from a floating operating point for 0.1 to 4 ns and then through the operating point, at tt with A high, a 1.107 ns TE_B slew and 9.08 fF. Z rises after 130.8, 134.5, 135.7, 136.7 and 137.7 ps, and after 144.3 ps when held through the operating point. signoff's own enable runs start from a floating operating point and hold Z for about 1.5 ns, and gave 136.1 ps at that point. Our first enable deck held Z through the operating point, and signoff failed its table there by 5.1%. The deck now holds Z for 2 ns from a floating operating point.
+- **Pull resistor.** With 10 kohm to the opposite rail, the enabled Z of sg13g2_ebufn_2 at ss sat at 0.812 V (75% of vdd) before the disable edge, below the upper slew threshold, so the transition of the 1 to Z edge could not be measured. With 50 kohm the level is above 90% of vdd at every corner. The disable delays are negative for slow TE_B ramps, because the PMOS that TE_B gates weakens before TE_B reaches 50%.
+- **Crossing side states.** The two side states of sg13g2_mux2_1 A0 cross over. At tt the state with A1 high is about 7 ps slower into 1 fF, and from 23 fF the state with A1 low is 3 to 20 ps slower. The first tt run, which took one whole side state as the default, therefore left the cell out. The default now takes the slowest side state at each point, with its transition, and signoff's arc items pass on it at every corner.
+
+### CI sample
+
+`tests/cases/ci_sample.toml` names, at each corner, one arc of every driver at two points of the kit's index and one pin capacitance of every driver (two for sg13g2_ebufn_2 at tt, TE_B and Z with the driver off). `ufxtalk characterise --sample` on two workers simulated them in 112 transients (44 at tt, 34 at ss and 34 at ff) in 50 s, replacing 80, 56 and 56 table entries and 16 pin capacitances of the committed libraries, and signoff's rebuilt items found no entry that differs from the committed libraries.
+
+## First release: NLDM at tt, sg13g2_buf_8 and sg13g2_a21oi_1
+
+Every figure below comes from one CI run: `bash .ci/run` in a fresh clone of commit 20fa2cd with an empty HOME, pinned to two cores of the build machine (`taskset -c 0,1`), so the characterisation ran on 2 workers. Its characterisation summary is `build/characterise/tt/summary.json` and its signoff report `build/signoff/ufxtalk/report.json`. The library it wrote was equal to the `libraries/ufxtalk_stdcell_tt.lib` of that commit, and signoff's `rebuilt` item found no entry that differed. The tables of this section are those of that release, which the five-driver libraries above have replaced.
 
 | figure | value |
 |---|---|
@@ -15,7 +71,7 @@ Every figure below comes from one CI run: `bash .ci/run` in a fresh clone of com
 | slowest deck | 4.64 s |
 | whole CI run (install, characterise, tests, signoff) | 14 min 23 s |
 
-The watchdogs in `src/ufxtalk/characterise/runner.py` are twenty times the medians of an earlier two-worker run of the same decks (1.25 s and 0.61 s), which gives 25 s and 12 s.
+The watchdogs of that release were twenty times the medians of an earlier two-worker run of the same decks (1.25 s and 0.61 s), 25 s and 12 s.
 
 ### Grids
 
