@@ -180,6 +180,15 @@ def test_sample_file_that_is_missing_fails(tmp_path, capsys):
     assert error_lines(capsys.readouterr().err) == [f"ufxtalk: sample file {tmp_path}/none.toml is missing"]
 
 
+def test_garbled_committed_library_fails(tmp_path, capsys):
+    committed = tmp_path / "libraries"
+    committed.mkdir()
+    (committed / "ufxtalk_stdcell_ff.lib").write_text("library (x) { cell (y) {\n")
+    assert characterise(tmp_path, "--sample", "tests/cases/ci_sample.toml", "--committed", str(committed)) == 1
+    [line] = error_lines(capsys.readouterr().err)
+    assert line.startswith(f"ufxtalk: {committed}/ufxtalk_stdcell_ff.lib: Liberty does not parse")
+
+
 def test_playback_without_library_fails(tmp_path, capsys):
     assert cli.main(["playback", "--libraries", str(tmp_path), "--out", str(tmp_path / "build")]) == 1
     assert error_lines(capsys.readouterr().err) == [f"ufxtalk: library {tmp_path}/ufxtalk_stdcell_tt.lib is missing"]

@@ -100,8 +100,6 @@ def characterise(arguments):
 
 
 def sample(arguments):
-    from liberty.parser import parse_liberty
-
     from .characterise.cell import DRIVERS, IO, STDCELL
     from .characterise.progress import Progress
     from .characterise.runner import Runner
@@ -131,7 +129,7 @@ def sample(arguments):
                     path = sample_library_path(committed, corner.name, kind)
                     if not path.is_file():
                         raise CharacterisationError(f"committed library {path} is missing")
-                    libraries[kind] = (path, parse_liberty(path.read_text()))
+                    libraries[kind] = (path, kitfacts.parse_liberty_text(path.read_text(), str(path)))
                 runner = Runner(kit, runs, jobs=arguments.jobs, fresh=arguments.fresh, progress=progress)
                 entries, capacitances = 0, 0
                 for item in chosen.arcs:
@@ -175,8 +173,6 @@ def _arc_summary(arc):
 
 
 def playback(arguments):
-    from liberty.parser import parse_liberty
-
     from .characterise.playback import playback_disable, read_limits, worst
     from .characterise.progress import Progress
     from .characterise.runner import Runner
@@ -189,7 +185,7 @@ def playback(arguments):
     path = Path(arguments.libraries) / f"{library_name(corner.name)}.lib"
     if not path.is_file():
         raise CharacterisationError(f"library {path} is missing")
-    library = parse_liberty(path.read_text())
+    library = kitfacts.parse_liberty_text(path.read_text(), str(path))
     kit = kitfacts.open_kit(arguments.kit)
     header = kitfacts.stdcell_header(kit, corner.name)
     runs = prepare_folder(Path(arguments.out) / "runs" / "playback" / corner.name)

@@ -102,9 +102,9 @@ The sign-off is `signoff run signoff/ufxtalk.toml`, run from the project's root 
 
 ## Runs
 
-- Every deck runs in `build/runs/CORNER/FAMILY/...` and keeps its deck, `.spiceinit`, log and `result.json`.
-- A later run reuses a deck's `result.json` when the deck text, the `.spiceinit`, every kit file that the deck or the `.spiceinit` includes, and the ngspice executable are all unchanged. A reused result holds that ngspice run's own measures. `--fresh` removes every stored result before the first deck.
-- Ctrl-C or SIGTERM kills the ngspice runs in flight, removes their folders and exits with 130 or 143. The Liberty file and `summary.json` are written to a temporary name and renamed, so they are never half-written.
+- Every deck runs in `build/runs/CORNER/FAMILY/...` (`build/runs/sample/CORNER/...` for the sample, `build/runs/playback/CORNER/...` for the playback) and keeps its deck, `.spiceinit`, log and `result.json`.
+- A later run reuses a deck's `result.json` when the deck text, the `.spiceinit`, every file that the deck or the `.spiceinit` includes (the generated netlist among them), and the ngspice executable are all unchanged. The playback never reuses a result. A reused result holds that ngspice run's own measures. `--fresh` removes every stored result before the first deck.
+- Ctrl-C or SIGTERM kills the ngspice runs in flight, removes their folders and exits with 130 or 143. Every Liberty file, the generated netlist and `summary.json` are written to a temporary name and renamed, so they are never half-written.
 - One run at a time may use the output folder of a corner. A second one fails at once and names the first one's process.
 - A run never replaces a library that holds a cell that the run does not write, whether the cell was not asked for or was left out because its model misses.
 - Every known failure ends in one line on stderr and exit status 1, and a usage error in exit status 2.

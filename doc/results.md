@@ -56,6 +56,18 @@ Every one lies within the specification's 5% or 2 ps. Our playback of the three_
 
 `tests/cases/ci_sample.toml` names, at each corner, one arc of every driver at two points of the kit's index and one pin capacitance of every driver (two for sg13g2_ebufn_2 at tt, TE_B and Z with the driver off). `ufxtalk characterise --sample` on two workers simulated them in 112 transients (44 at tt, 34 at ss and 34 at ff) in 50 s, replacing 80, 56 and 56 table entries and 16 pin capacitances of the committed libraries, and signoff's rebuilt items found no entry that differs from the committed libraries.
 
+### CI run
+
+`bash .ci/run` in a fresh clone of commit 12a659c with an empty HOME, pinned to two cores (`taskset -c 0,1`), ended in `SIGNOFF PASS` after 3 min 34 s:
+
+| step | time |
+|---|---|
+| install and the main job (the CI sample, 46 s of it) | 95 s |
+| tests (464) | 55 s |
+| signoff (logic 34 s, arcs 42 s, disable playback 23 s, faults 20 s, all three corners) | about 60 s |
+
+The same run on all eight cores took 3 min 5 s. Both are far inside the specification's 60 minutes.
+
 ## First release: NLDM at tt, sg13g2_buf_8 and sg13g2_a21oi_1
 
 Every figure below comes from one CI run: `bash .ci/run` in a fresh clone of commit 20fa2cd with an empty HOME, pinned to two cores of the build machine (`taskset -c 0,1`), so the characterisation ran on 2 workers. Its characterisation summary is `build/characterise/tt/summary.json` and its signoff report `build/signoff/ufxtalk/report.json`. The library it wrote was equal to the `libraries/ufxtalk_stdcell_tt.lib` of that commit, and signoff's `rebuilt` item found no entry that differed. The tables of this section are those of that release, which the five-driver libraries above have replaced.
