@@ -33,3 +33,52 @@ def test_pin_capacitance_needs_a_settled_output(hand_fields, tmp_path, monkeypat
     monkeypatch.setattr(windows, "SETTLE_FLOOR", 605e-12)
     with pytest.raises(SimulationError, match="not within 1 mV"):
         pincap.pin_capacitance(Runner(fake, tmp_path / "past", jobs=1), fields, "A", state)
+
+
+def test_three_state_output_is_measured_with_its_driver_off():
+    from types import SimpleNamespace
+    from ufxtalk.errors import CharacterisationError
+    from ufxtalk.function import expr
+
+    spec = SimpleNamespace(name="tri", output="Z", three_state=expr.parse("TE_B"), swings={"A": "vdd", "TE_B": "vdd"})
+    assert pincap.off_state(spec) == (("A", False), ("TE_B", True))
+    spec.three_state = expr.parse("!EN")
+    spec.swings = {"A": "vdd", "EN": "vdd"}
+    assert pincap.off_state(spec) == (("A", False), ("EN", False))
+    spec.three_state = expr.parse("EN&!EN")
+    with pytest.raises(CharacterisationError, match="never true"):
+        pincap.off_state(spec)
+    spec.three_state = None
+    with pytest.raises(CharacterisationError, match="not a three-state output"):
+        pincap.off_state(spec)
+
+
+def test_output_capacitance_against_small_signal_capacitance_over_the_swing(kit, header, tmp_path):
+    import shutil
+    import subprocess
+    from pathlib import Path
+
+    import numpy as np
+
+    from ufxtalk.characterise.cell import cell_spec
+    from ufxtalk.characterise.fields import DeckFields
+    from ufxtalk import kit as kitfacts
+
+    # Charge over swing equals the mean of the small-signal capacitance over the swing, which
+    # an AC run at 49 bias points gives by a different route (4.69 fF at tt).
+    folder = tmp_path / "ac"
+    folder.mkdir()
+    shutil.copy(Path(__file__).parent / "cases" / "ebufn_z_ac.sp", folder / "deck.sp")
+    (folder / ".spiceinit").write_text(kit.spiceinit.read_text() + "\nset num_threads=1\n")
+    environment = dict(__import__("os").environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.root.parent))
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
+                          text=True, timeout=120)
+    rows = [line.split() for line in done.stdout.splitlines() if line[:1].isdigit() and len(line.split()) == 3]
+    assert len(rows) == 49, done.stdout[-2000:]
+    bias, capacitance = (np.array([float(row[column]) for row in rows]) for column in (1, 2))
+    mean_pf = np.trapezoid(capacitance, bias) / bias[-1] * 1e12
+
+    spec = cell_spec(kit, "tt", "sg13g2_ebufn_2")
+    fields = DeckFields(kit, kitfacts.corner("tt"), header, spec)
+    rise, fall = pincap.output_capacitance(Runner(kit, tmp_path / "runs", jobs=1), fields)
+    assert 0.5 * (rise + fall) == pytest.approx(mean_pf, rel=0.03, abs=0)
