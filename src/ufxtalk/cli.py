@@ -7,7 +7,7 @@ import threading
 from pathlib import Path
 
 from . import kit as kitfacts
-from .errors import CharacterisationError, RefinementError, SideStateError, SimulationError, UfxtalkError
+from .errors import CharacterisationError, RefinementError, SimulationError, UfxtalkError
 from .files import RunLock, library_cells, prepare_folder, write_atomic
 
 
@@ -63,7 +63,7 @@ def characterise(arguments):
                 try:
                     result = characterise_cell(runner, kit, corner, headers[kind], cell,
                                                netlist if kind == IO else None)
-                except (RefinementError, SideStateError) as error:
+                except RefinementError as error:
                     left_out[cell] = str(error)
                     progress.line(f"{cell} left out of the library: {error}")
                     continue

@@ -34,7 +34,3 @@ class RefinementError(CharacterisationError):
     def __init__(self, message, worst):
         super().__init__(message)
         self.worst = worst      # Worst(error, fraction, point, quantity)
-
-
-class SideStateError(CharacterisationError):
-    pass

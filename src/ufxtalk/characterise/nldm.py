@@ -3,6 +3,7 @@ from typing import NamedTuple
 
 from ..errors import CharacterisationError, SimulationError
 from ..function.expr import NEGATIVE_UNATE, NON_UNATE, POSITIVE_UNATE, when_text
+from ..liberty.writer import DEFAULT
 from .fields import HOLD_CLOSES, HOLD_LENGTH, HOLD_OPENS_BEFORE, HOLD_SWITCHING, PULL_OHMS, PULL_TAUS
 from .runner import Run, deck_template, render
 from .table import refine
@@ -19,7 +20,6 @@ EDGES = {
 }
 FIXTURES = {COMBINATIONAL: None, ENABLE: "hold", DISABLE: "pull"}
 POINTS_PER_DECK = 6             # loads of one slew in one ngspice run
-DEFAULT = -1                    # side state number of the default tables where an edge has several
 ENABLE_START = HOLD_CLOSES + HOLD_SWITCHING + HOLD_LENGTH + HOLD_OPENS_BEFORE
 
 

@@ -186,7 +186,7 @@ def timing_groups(arc, header):
 
 def timing_group(arc, header, state_number=None):
     """With state_number None, the default group: each edge's tables from arc.default[edge],
-    the edge's slowest side state. Otherwise the group of that side state, with its `when`."""
+    its one side state or DEFAULT. Otherwise the group of that side state, with its `when`."""
     group = Group("timing", (), [Attribute("related_pin", quoted(arc.pin))])
     if state_number is None:
         sources = _defaults(arc)
