@@ -86,22 +86,22 @@ ONE_EDGE = [Side((("A", False),), (("fall", "fall"),)), Side((("A", True),), (("
 
 
 def test_default_of_several_side_states_is_the_slowest_at_each_point():
-    _, sources = sample._default_sources(groups(5, {"!A0&A1": 3, "A0&!A1": 5}), SIDES, "here")
+    _, sources = sample.default_sources(groups(5, {"!A0&A1": 3, "A0&!A1": 5}), SIDES, "here")
     assert sources == {"cell_rise": DEFAULT}
 
 
 @pytest.mark.parametrize("sides", [ONE_EDGE, ONE_EDGE[::-1]])
 def test_default_of_one_side_state_is_that_side_state_in_either_order(sides):
-    _, sources = sample._default_sources(groups(5, {}), sides, "here")
+    _, sources = sample.default_sources(groups(5, {}), sides, "here")
     assert sides[sources["cell_rise"]].when() == "A"
 
 
 def test_unknown_when_and_two_default_groups_fail():
     with pytest.raises(CharacterisationError, match="no side state of the arc"):
-        sample._default_sources(groups(7, {"A0&A1": 3}), SIDES, "here")
+        sample.default_sources(groups(7, {"A0&A1": 3}), SIDES, "here")
     doubled = groups(7, {}) + groups(7, {})
     with pytest.raises(CharacterisationError, match="2 timing groups without when"):
-        sample._default_sources(doubled, SIDES, "here")
+        sample.default_sources(doubled, SIDES, "here")
 
 
 # HAND CIRCUIT

@@ -67,7 +67,7 @@ def sides_of(arc):
             for values, edges in grouped.items()]
 
 
-def tables_of(timing_type, side):
+def tables_of(side):
     """Liberty tables that a side state fills, in DELAY_TABLES order."""
     names = []
     for output_edge, _ in side.edges:
@@ -92,7 +92,7 @@ class ArcTables:
         if number == DEFAULT:
             return [name for edge, source in self.default.items() if source == DEFAULT
                     for name in (f"cell_{edge}", f"{edge}_transition")]
-        return tables_of(self.timing_type, self.sides[number])
+        return tables_of(self.sides[number])
 
 
 def candidates(sides, edge):
@@ -173,7 +173,7 @@ def arc_simulator(runner, fields, pin, timing_type, sides):
             vector = {}
             for number in range(len(sides)):
                 values = measured[StatePoint(number, *point)]
-                for name in tables_of(timing_type, sides[number]):
+                for name in tables_of(sides[number]):
                     quantity = Quantity(number, name)
                     value = values[quantity]
                     if name.endswith("_transition"):
@@ -197,7 +197,7 @@ def characterise_arc(runner, fields, arc, on_round=None):
     sides = sides_of(arc)
     simulate = arc_simulator(runner, fields, arc.related, arc.timing_type, sides)
     quantities = [Quantity(number, name) for number, side in enumerate(sides)
-                  for name in tables_of(arc.timing_type, side)]
+                  for name in tables_of(side)]
     default = {}
     for edge in ("rise", "fall"):
         numbers = candidates(sides, edge)

@@ -8,7 +8,7 @@ from ..errors import CharacterisationError
 from .cell import cell_spec
 from .fields import DeckFields
 from .nldm import DISABLE, arc_simulator, sides_of
-from .sample import _default_sources, _plain, _timing_groups, _when
+from .sample import default_sources, plain, timing_groups_of, when_of
 from .table import bilinear
 
 
@@ -66,11 +66,11 @@ def playback_disable(runner, kit, corner, header, library, share, seconds, deck_
     netlist, as when signoff runs this check on its own copies."""
     comparisons = []
     for group in library.get_groups("cell"):
-        cell = _plain(group.args[0])
+        cell = plain(group.args[0])
         for pin in group.get_groups("pin"):
-            disabled = [timing for timing in pin.get_groups("timing") if _plain(timing["timing_type"]) == DISABLE]
-            for related in sorted({_plain(timing["related_pin"]) for timing in disabled}):
-                comparisons += _playback_arc(runner, kit, corner, header, library, cell, _plain(pin.args[0]),
+            disabled = [timing for timing in pin.get_groups("timing") if plain(timing["timing_type"]) == DISABLE]
+            for related in sorted({plain(timing["related_pin"]) for timing in disabled}):
+                comparisons += _playback_arc(runner, kit, corner, header, library, cell, plain(pin.args[0]),
                                              related, share, seconds, deck_header, netlist)
     return comparisons
 
@@ -83,8 +83,8 @@ def _playback_arc(runner, kit, corner, header, library, cell, output, related, s
     if not arcs:
         raise CharacterisationError(f"{where}: the cell has no disable arc from {related}")
     sides = sides_of(arcs[0])
-    groups = _timing_groups(library, cell, output, related, DISABLE, where)
-    default, sources = _default_sources(groups, sides, where)
+    groups = timing_groups_of(library, cell, output, related, DISABLE, where)
+    default, sources = default_sources(groups, sides, where)
     numbers = {side.when(): number for number, side in enumerate(sides)}
 
     wanted = []
@@ -94,7 +94,7 @@ def _playback_arc(runner, kit, corner, header, library, cell, output, related, s
                 continue
             index_1 = [float(value) for value in table.get_array("index_1")[0]]
             index_2 = [float(value) for value in table.get_array("index_2")[0]]
-            number = sources[table.group_name] if group is default else numbers[_when(group)]
+            number = sources[table.group_name] if group is default else numbers[when_of(group)]
             for kind, point in playback_points(index_1, index_2).items():
                 wanted.append((group, table, number, kind, point, index_1, index_2))
 
@@ -107,7 +107,7 @@ def _playback_arc(runner, kit, corner, header, library, cell, output, related, s
         values = np.array(table.get_array("values"), dtype=float) * header.time_scale
         interpolated = bilinear(index_1, index_2, values, *point)
         simulated = measured[point][(number, table.group_name)]
-        comparisons.append(Comparison(cell, related, _when(group) or "", table.group_name, point, kind,
+        comparisons.append(Comparison(cell, related, when_of(group) or "", table.group_name, point, kind,
                                       interpolated, simulated,
                                       error_ratio(interpolated, simulated, share, seconds)))
     return comparisons

@@ -101,7 +101,7 @@ def _pin(entry, where):
 
 # COMMITTED LIBRARY
 
-def _plain(value):
+def plain(value):
     return str(value).strip().strip('"')
 
 
@@ -113,7 +113,7 @@ def _position(index, value, axis, where):
                                 f"({', '.join(f'{entry:g}' for entry in index)})")
 
 
-def _timing_groups(library, cell, output, related, timing_type, where):
+def timing_groups_of(library, cell, output, related, timing_type, where):
     try:
         pin = library.get_group("cell", cell).get_group("pin", output)
     except Exception:
@@ -121,26 +121,26 @@ def _timing_groups(library, cell, output, related, timing_type, where):
     if pin is None:
         raise CharacterisationError(f"{where}: the committed library has no {cell}/{output}")
     groups = [group for group in pin.get_groups("timing")
-              if _plain(group["related_pin"]) == related and _plain(group["timing_type"]) == timing_type]
+              if plain(group["related_pin"]) == related and plain(group["timing_type"]) == timing_type]
     if not groups:
         raise CharacterisationError(f"{where}: the committed library has no {timing_type} arc "
                                     f"{related} -> {cell}/{output}")
     return groups
 
 
-def _when(group):
+def when_of(group):
     value = group["when"]
-    return None if value is None else _plain(value)
+    return None if value is None else plain(value)
 
 
-def _default_sources(groups, sides, where):
+def default_sources(groups, sides, where):
     """Side state behind each table of the default group: the one side state that makes the
     table's output edge, or DEFAULT, the slowest at each point, where several make it."""
-    default = [group for group in groups if _when(group) is None]
+    default = [group for group in groups if when_of(group) is None]
     if len(default) != 1:
         raise CharacterisationError(f"{where}: {len(default)} timing groups without when, not one")
     numbers = {side.when(): number for number, side in enumerate(sides)}
-    unknown = sorted(when for when in (_when(group) for group in groups) if when is not None and when not in numbers)
+    unknown = sorted(when for when in (when_of(group) for group in groups) if when is not None and when not in numbers)
     if unknown:
         raise CharacterisationError(f"{where}: when '{unknown[0]}' is no side state of the arc")
     sources = {}
@@ -168,8 +168,8 @@ def resimulate(runner, kit, corner, headers, netlist, library, item):
     fields = DeckFields(kit, corner, headers[spec.library], spec, netlist if spec.library == "io" else None)
     measured = arc_simulator(runner, fields, item.related_pin, item.timing_type, sides)(list(item.points))
 
-    groups = _timing_groups(library, item.cell, spec.output, item.related_pin, item.timing_type, where)
-    default, sources = _default_sources(groups, sides, where)
+    groups = timing_groups_of(library, item.cell, spec.output, item.related_pin, item.timing_type, where)
+    default, sources = default_sources(groups, sides, where)
     numbers = {side.when(): number for number, side in enumerate(sides)}
     replaced = 0
     for group in groups:
@@ -177,7 +177,7 @@ def resimulate(runner, kit, corner, headers, netlist, library, item):
             tables = group.get_groups(name)
             if not tables:
                 continue
-            number = sources[name] if group is default else numbers[_when(group)]
+            number = sources[name] if group is default else numbers[when_of(group)]
             table = tables[0]
             index_1 = [float(value) for value in table.get_array("index_1")[0]]
             index_2 = [float(value) for value in table.get_array("index_2")[0]]
