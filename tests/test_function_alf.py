@@ -227,7 +227,9 @@ def test_setting_given_twice_refuses_the_cell():
 
 
 @pytest.mark.parametrize("text, reason", [
-    ("", "test.alf: the file holds no LIBRARY"),
+    ("", "test.alf: the file is empty"),
+    (" \n\t\n", "test.alf: the file is empty"),
+    ("/* */", "test.alf: the file holds no LIBRARY"),
     ("  CELL c { }\n", "test.alf line 1: the file holds no LIBRARY"),
     ("// LIBRARY test { }", "test.alf line 1: the whole file is one // comment"),
     ("LIBRARY test { PROPERTY p = 1 ; }", "test.alf line 1: 'PROPERTY' in LIBRARY is outside the ALF subset"),
@@ -416,7 +418,8 @@ def test_contradictory_scan_marks_refuse_the_cell(declared, reason):
 def test_scan_data_on_a_flop_without_mux_refuses_the_cell():
     text = flop_text(CLEAR, CLOCK_RISE)
     text = text.replace("PIN D { DIRECTION = input ; }", "PIN D { DIRECTION = input ; SIGNALTYPE = scan_data ; }")
-    assert refusal(text, "flop").endswith("pin D is marked scan data but next_state 'D' is no 2:1 mux of pins")
+    assert refusal(text, "flop").endswith("pin D is marked scan data, but next_state 'D' reads D, and the reader "
+                                          "takes a scan mux only as a 2:1 mux of pins")
 
 
 # DECLARED SIGNALS

@@ -4,8 +4,8 @@ from pathlib import Path
 import pytest
 
 from ufxtalk.function.alf import read_alf
-from ufxtalk.function.arcs import (BOTH, HIGH_GOING, LOW_GOING, cell_arcs, holding_states, inactive_level,
-                                   sensitive_polarity)
+from ufxtalk.function.arcs import (BOTH, HIGH_GOING, LOW_GOING, async_forces, cell_arcs, holding_states,
+                                   inactive_level, sensitive_polarity)
 from ufxtalk.function.expr import NEGATIVE_UNATE, NON_UNATE, POSITIVE_UNATE
 from ufxtalk.function.form import (ASYNC_CLEAR, ASYNC_SET, CLOCK, COMBINATIONAL, DATA, ENABLE, FALLING, FLIP_FLOP,
                                    HIGH, LATCH, LOW, OUTPUT, RISING, SCAN_DATA, SCAN_ENABLE)
@@ -13,7 +13,7 @@ from ufxtalk.function.liberty import read_liberty
 
 CASES = Path(__file__).parent / "cases" / "function"
 FORMS = ("liberty", "alf")
-CELLS = ("uf_pair", "uf_latch_sr", "uf_dff_fall_sr", "uf_sdff")
+CELLS = ("uf_pair", "uf_latch_sr", "uf_dff_fall_sr", "uf_sdff", "uf_dff_pdf", "uf_dffasr_qn")
 EVERY = [(form, name) for form in FORMS for name in CELLS]
 
 
@@ -44,6 +44,8 @@ KINDS = {       # cell kind, and IQ and IQN with clear and preset both active
     "uf_latch_sr": (LATCH, ("H", "H")),
     "uf_dff_fall_sr": (FLIP_FLOP, ("L", "L")),
     "uf_sdff": (FLIP_FLOP, None),
+    "uf_dff_pdf": (FLIP_FLOP, None),
+    "uf_dffasr_qn": (FLIP_FLOP, ("L", "L")),
 }
 
 PINS = {
@@ -54,6 +56,10 @@ PINS = {
                        "CLR": (ASYNC_CLEAR, HIGH), "QO": (OUTPUT, None), "QON": (OUTPUT, None)},
     "uf_sdff": {"DI": (DATA, None), "SDI": (SCAN_DATA, None), "SEN": (SCAN_ENABLE, HIGH), "CK": (CLOCK, RISING),
                 "QO": (OUTPUT, None)},
+    "uf_dff_pdf": {"DI": (DATA, None), "CK": (CLOCK, RISING), "QO": (OUTPUT, None)},
+    # clear resets the first state variable, IQN, so ST_N is the clear although it sets the stored bit
+    "uf_dffasr_qn": {"DI": (DATA, None), "CK": (CLOCK, RISING), "ST_N": (ASYNC_CLEAR, LOW), "RS_N": (ASYNC_SET, LOW),
+                     "QON": (OUTPUT, None)},
 }
 
 RECEIVERS = {   # glitch that upsets the pin held high, held low, and its inactive level
@@ -64,6 +70,19 @@ RECEIVERS = {   # glitch that upsets the pin held high, held low, and its inacti
                        "ST_N": (LOW_GOING, HIGH_GOING, HIGH), "CLR": (LOW_GOING, HIGH_GOING, LOW)},
     "uf_sdff": {"DI": (BOTH, BOTH, None), "SDI": (BOTH, BOTH, None), "SEN": (BOTH, BOTH, None),
                 "CK": (BOTH, BOTH, None)},
+    "uf_dff_pdf": {"DI": (BOTH, BOTH, None), "CK": (BOTH, BOTH, None)},
+    "uf_dffasr_qn": {"DI": (BOTH, BOTH, None), "CK": (BOTH, BOTH, None), "ST_N": (LOW_GOING, HIGH_GOING, HIGH),
+                     "RS_N": (LOW_GOING, HIGH_GOING, HIGH)},
+}
+
+# (async pin, output): the level it holds the output at while the other async pin is inactive
+FORCES = {
+    "uf_pair": {},
+    "uf_latch_sr": {("ST", "QO"): HIGH, ("ST", "QON"): LOW, ("CLR_N", "QO"): LOW, ("CLR_N", "QON"): HIGH},
+    "uf_dff_fall_sr": {("ST_N", "QO"): HIGH, ("ST_N", "QON"): LOW, ("CLR", "QO"): LOW, ("CLR", "QON"): HIGH},
+    "uf_sdff": {},
+    "uf_dff_pdf": {},
+    "uf_dffasr_qn": {("ST_N", "QON"): LOW, ("RS_N", "QON"): HIGH},
 }
 
 # (related, pin, timing_type): timing_sense, then (input edge, output edge, side state) rows.
@@ -145,6 +164,21 @@ ARCS = {
             ("rise", "rise", "DI SDI? !SEN !IQ"), ("rise", "fall", "!DI SDI? !SEN IQ"),
             ("rise", "rise", "DI? SDI SEN !IQ"), ("rise", "fall", "DI? !SDI SEN IQ")]),
     },
+    "uf_dff_pdf": {
+        ("CK", "QO", "rising_edge"): (NON_UNATE, [("rise", "rise", "DI !IQ"), ("rise", "fall", "!DI IQ")]),
+    },
+    "uf_dffasr_qn": {
+        ("CK", "QON", "rising_edge"): (NON_UNATE, [
+            ("rise", "rise", "!DI RS_N ST_N !IQN"), ("rise", "fall", "DI RS_N ST_N IQN")]),
+
+        # set asserted, alone or into both active, and released from both active
+        ("ST_N", "QON", "clear"): (POSITIVE_UNATE, [
+            ("fall", "fall", "CK? DI? RS_N IQN"), ("fall", "fall", "CK? DI? !RS_N IQN")]),
+        ("ST_N", "QON", "preset"): (POSITIVE_UNATE, [("rise", "rise", "CK? DI? !RS_N !IQN !IQNN")]),
+
+        # reset asserted, and neither edge out of both active moves QON
+        ("RS_N", "QON", "preset"): (NEGATIVE_UNATE, [("fall", "rise", "CK? DI? ST_N !IQN")]),
+    },
 }
 
 # (output, level): every input and stored state that holds it there
@@ -172,6 +206,14 @@ HOLDING = {
     "uf_sdff": {
         ("QO", HIGH): ["CK? DI? SDI? SEN? IQ"],
         ("QO", LOW): ["CK? DI? SDI? SEN? !IQ"],
+    },
+    "uf_dff_pdf": {
+        ("QO", HIGH): ["CK? DI? IQ"],
+        ("QO", LOW): ["CK? DI? !IQ"],
+    },
+    "uf_dffasr_qn": {
+        ("QON", HIGH): ["CK? DI? RS_N? ST_N IQN"],
+        ("QON", LOW): ["CK? DI? RS_N ST_N !IQN", "CK? DI? RS_N !ST_N !IQN", "CK? DI? !RS_N !ST_N !IQN !IQNN"],
     },
 }
 
@@ -233,3 +275,33 @@ def test_holding_states(libraries, form, name):
     expected = {key: set().union(*map(states, texts)) for key, texts in HOLDING[name].items()}
     assert {key: set(values) for key, values in found.items()} == expected
     assert sum(map(len, found.values())) == sum(map(len, expected.values()))
+
+
+@pytest.mark.parametrize("form, name", EVERY)
+def test_async_forces(libraries, form, name):
+    found = {}
+    for force in async_forces(libraries[form].cell(name)):
+        assert (force.pin, force.output) not in found
+        found[(force.pin, force.output)] = force.level
+    assert found == FORCES[name]
+
+
+# LISTED REFUSALS
+
+REFUSED = {     # cell: line and what its refusal names
+    "uf_clkgate": (28, "group statetable is not handled by the function reader"),
+    "uf_sclkgate": (60, "group statetable is not handled by the function reader"),
+    "uf_sedff": (92, "pin SDI is marked scan data and pin SEN scan enable, but next_state "
+                     "'SDI&SEN|DI&DEN&!SEN|IQ&!DEN&!SEN' reads DEN, DI, SDI, SEN and the stored value IQ, "
+                     "and the reader takes a scan mux only as a 2:1 mux of pins"),
+    "uf_sedffb": (155, "pin SDI is marked scan data and pin SEN scan enable, but next_state "
+                       "'SEN&SDI|!SEN&(DEN&DI|!DEN&IQ)' reads DEN, DI, SDI, SEN and the stored value IQ, "
+                       "and the reader takes a scan mux only as a 2:1 mux of pins"),
+}
+
+
+def test_clock_gates_and_enabled_scan_flops_are_refused_by_construct():
+    library = read_liberty(CASES / "refused.lib")
+    assert library.cells == {}
+    assert {name: reason for name, reason in library.refused.items()} == {
+        name: f"{CASES / 'refused.lib'} line {line}: cell {name}: {reason}" for name, (line, reason) in REFUSED.items()}

@@ -1,7 +1,7 @@
 import pytest
 
 from ufxtalk.errors import FunctionError
-from ufxtalk.function.arcs import cell_arcs, holding_states
+from ufxtalk.function.arcs import FOLLOWS, MAY_FLOAT, async_forces, cell_arcs, holding_states
 from ufxtalk.function.expr import MAX_INPUTS
 from ufxtalk.function.form import DATA, HIGH, LOW, SCAN_DATA, SCAN_ENABLE
 from ufxtalk.function.liberty import read_liberty, read_liberty_text
@@ -105,8 +105,6 @@ def test_missing_file_and_missing_cell(tmp_path):
      "clear_preset_var values ('N', 'L')"),
     (pins("CK", "D") + output("Q", "IQ") + flop(extra='      clear_preset_var1 : L;\n'),
      "clear_preset_var without both clear and preset"),
-    (pins("CK", "D") + output("Q", "IQ") + flop(extra='      power_down_function : "!VDD";\n'),
-     "ff attribute power_down_function is not handled"),
     (pins("A") + output("Y", "A") + "    statetable (\"A\", \"S\") {\n      table : \"H : - : H\";\n    }\n",
      "group statetable is not handled"),
     (pins("A") + output("Y", "A") + pins("Y", direction="inout"), "pin Y is declared twice"),
@@ -114,6 +112,31 @@ def test_missing_file_and_missing_cell(tmp_path):
 ])
 def test_refusals_name_the_construct(body, reason):
     assert reason in refusal(library(cell("uf_cell", body)), "uf_cell")
+
+
+def latch(extra=""):
+    return '    latch (IQ,IQN) {\n      enable : "EN";\n      data_in : "D";\n' + extra + "    }\n"
+
+
+@pytest.mark.parametrize("group", [flop(extra='      power_down_function : "!VDD+VSS";\n'),
+                                   latch('      power_down_function : "!VDD+VSS";\n')])
+def test_power_down_function_is_read_past(group):
+    body = pins("CK", "EN", "D") + output("Q", "IQ") + group
+    found = read_liberty_text(library(cell("uf_state", body)), "probe.lib").cell("uf_state")
+    assert found.state.data.to_liberty() == "D"
+    assert cell_arcs(found)
+
+
+@pytest.mark.parametrize("group, reason", [
+    (flop(extra='      clocked_on_also : "!CK";\n'), "ff attribute clocked_on_also is not handled"),
+    (latch('      enable_also : "!EN";\n'), "latch attribute enable_also is not handled"),
+    (flop(extra='      data_in : "D";\n'), "ff attribute data_in is not handled"),
+    (latch('      next_state : "D";\n'), "latch attribute next_state is not handled"),
+])
+def test_attribute_that_changes_the_function_is_refused_by_name(group, reason):
+    body = pins("CK", "EN", "D") + output("Q", "IQ") + group
+    message = refusal(library(cell("uf_state", body)), "uf_state")
+    assert message.startswith("probe.lib line 19: ") and reason in message
 
 
 def test_output_without_function_is_refused():
@@ -146,7 +169,8 @@ def test_nextstate_type_on_a_flop_without_scan_mux_is_refused():
     scan_pin = "    pin (SI) {\n      direction : input;\n      nextstate_type : scan_in;\n    }\n"
     body = pins("CK", "D") + scan_pin + output("Q", "IQ") + flop(next_state='"D&SI"')
     message = refusal(library(cell("uf_sdff", body)), "uf_sdff")
-    assert "line 19: " in message and "pin SI is marked scan data but next_state 'D&SI' is no 2:1 mux" in message
+    assert "line 19: " in message and ("pin SI is marked scan data, but next_state 'D&SI' reads D and SI, and the "
+                                       "reader takes a scan mux only as a 2:1 mux of pins") in message
 
 
 def test_test_cell_gives_the_level_of_an_active_low_scan_enable():
@@ -236,6 +260,30 @@ def test_clear_and_preset_both_active_as_x_holds_nothing():
     found = read_liberty_text(library(cell("uf_dffrs", body)), "probe.lib").cell("uf_dffrs")
     assert not [holding for holding in holding_states(found)
                 if dict(holding.values)["R"] and dict(holding.values)["S"]]
+
+
+# ASYNC PINS
+
+@pytest.mark.parametrize("variables, q", [("IQ,IQN", "low"), ("IQN,IQ", "high")])
+def test_clear_forces_the_output_of_the_first_state_variable_low(variables, q):
+    group = flop(extra='      clear : "!RN";\n').replace("IQ,IQN", variables)
+    body = pins("CK", "D", "RN") + output("Q", "IQ") + output("QN", "IQN") + group
+    found = read_liberty_text(library(cell("uf_dffr", body)), "probe.lib").cell("uf_dffr")
+    assert found.pin("RN").role == "async clear"
+    assert [(force.pin, force.text()) for force in async_forces(found)] == [
+        ("RN", f"Q {q}"), ("RN", f"QN {'high' if q == 'low' else 'low'}")]
+
+
+def test_output_that_the_async_pin_does_not_force_says_so():
+    body = (pins("CK", "D", "SN", "A", "OE_N") + output("Q", "IQ") + output("Y", "IQ&A")
+            + output("Z", "IQ", three_state="OE_N") + flop(extra='      preset : "!SN";\n'))
+    found = read_liberty_text(library(cell("uf_dffs", body)), "probe.lib").cell("uf_dffs")
+    assert {force.output: force.level for force in async_forces(found)} == {"Q": HIGH, "Y": FOLLOWS, "Z": MAY_FLOAT}
+
+
+def test_cell_without_async_pins_forces_nothing():
+    body = pins("CK", "D") + output("Q", "IQ") + flop()
+    assert async_forces(read_liberty_text(library(cell("uf_dff", body)), "probe.lib").cell("uf_dff")) == ()
 
 
 # LIMITS

@@ -9,6 +9,7 @@ from .expr import And, Const, Expr, Not, Or, Var, Xor, _join
 from .form import (ASYNC_CLEAR, ASYNC_SET, CLOCK, COMBINATIONAL, DATA, ENABLE, FALLING, FLIP_FLOP, HIGH, LATCH,
                    LOW, OUTPUT, RISING, SCAN_DATA, SCAN_ENABLE, Cell, Library, Output, State, cell_kind,
                    derive_roles, truth_table)
+from .source import read_source
 
 # SUBSET
 VALUES = {
@@ -50,12 +51,12 @@ class Refusal(Exception):
 
 def read_alf(path) -> Library:
     path = Path(path)
-    if not path.is_file():
-        raise FunctionError(f"ALF file {path} is missing")
-    return read_alf_text(path.read_text(encoding="utf-8"), path)
+    return read_alf_text(read_source(path, "ALF"), path)
 
 
 def read_alf_text(text: str, path) -> Library:
+    if not text.strip():
+        raise FunctionError(f"{path}: the file is empty")
     tokens, line = [], 1
     for match in LEXEME.finditer(text):
         if match.lastindex == 4:

@@ -8,6 +8,8 @@ from .expr import MAX_INPUTS, NEGATIVE_UNATE, NON_UNATE, POSITIVE_UNATE, Expr, w
 from .form import ASYNC_CLEAR, ASYNC_SET, ENABLE, HIGH, LOW, OUTPUT, Cell, Pin
 
 FLOATING = "floating"
+FOLLOWS = "not forced (follows other inputs)"
+MAY_FLOAT = "not forced (can float)"
 LOW_GOING = "low-going"
 HIGH_GOING = "high-going"
 BOTH = "both"
@@ -36,6 +38,16 @@ class Arc:
     timing_type: str
     timing_sense: str
     states: tuple[ArcState, ...]
+
+
+@dataclass(frozen=True)
+class Force:
+    pin: str        # async set or clear
+    output: str
+    level: str      # high, low, or why the pin does not force the output
+
+    def text(self) -> str:
+        return f"{self.output} {self.level}"
 
 
 @dataclass(frozen=True)
@@ -227,6 +239,34 @@ def holding_states(cell: Cell) -> tuple[Holding, ...]:
     order = (HIGH, LOW, FLOATING)
     pins = [pin.name for pin in cell.pins]
     return tuple(sorted(held, key=lambda item: (pins.index(item.pin), order.index(item.level), item.values)))
+
+
+# ASYNC PINS
+
+def async_forces(cell: Cell) -> tuple[Force, ...]:
+    """Level at which each async set or clear holds each output while the other async pins are
+    inactive. Liberty's clear resets the first state variable, which some libraries make the
+    inverted one (IQN), so the role alone can be read the wrong way round."""
+    behaviour = _Behaviour(cell)
+    asynchronous = [pin for pin in cell.pins if pin.role in (ASYNC_SET, ASYNC_CLEAR)]
+    forces = []
+    for pin in asynchronous:
+        wanted = {other.name: (other.active == HIGH) == (other.name == pin.name) for other in asynchronous}
+        levels: dict[str, set] = {output.pin: set() for output in cell.outputs}
+        for values, pair in behaviour.steady_states():
+            if any(values[name] != level for name, level in wanted.items()):
+                continue
+            for output in levels:
+                levels[output].add(behaviour.output(output, values, pair))
+        for output, found in levels.items():
+            if found == {True}:
+                level = HIGH
+            elif found == {False}:
+                level = LOW
+            else:
+                level = MAY_FLOAT if "Z" in found else FOLLOWS
+            forces.append(Force(pin.name, output, level))
+    return tuple(forces)
 
 
 # RECEIVER PINS

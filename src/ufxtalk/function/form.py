@@ -198,7 +198,7 @@ def derive_roles(name: str, directions: dict[str, str], outputs: tuple[Output, .
             pin, plain = single(state.preset, "preset")
             give(pin, ASYNC_SET, HIGH if plain else LOW, "preset")
         group = "next_state" if state.kind == "ff" else "data_in"
-        mux = scan_mux(state.data, stored, marks or {}, lambda reason: refuse(reason, group))
+        mux = scan_mux(state.data, stored, marks or {}, lambda reason: refuse(reason, group), group)
         if mux:
             select, active, scan_in, data_in = mux
             give(select, SCAN_ENABLE, active, group)
@@ -236,15 +236,26 @@ def _level(active: str | None) -> str:
     return f" (active {active})" if active else ""
 
 
-def scan_mux(data: Expr, stored: tuple[str, ...], marks: dict, refuse) -> tuple | None:
+def _listed(names: list[str]) -> str:
+    if not names:
+        return "no pin"
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def scan_mux(data: Expr, stored: tuple[str, ...], marks: dict, refuse, group: str = "next_state") -> tuple | None:
     """(select, active level, scan data, data) of a scan mux in next_state, or None.
     The function alone cannot tell a scan mux from a data mux, nor which input is the scan
     data, so both come from the marks: pin -> (role, level or None)."""
     scan_marks = {pin: mark for pin, mark in marks.items() if mark[0] in (SCAN_DATA, SCAN_ENABLE)}
     mux = _mux(data, stored)
     if mux is None:
-        for pin, (role, _) in scan_marks.items():
-            raise refuse(f"pin {pin} is marked {role} but next_state {data.to_liberty()!r} is no 2:1 mux of pins")
+        if scan_marks:
+            (first, (role, _)), *others = sorted(scan_marks.items())
+            marked = f"pin {first} is marked {role}" + "".join(f" and pin {pin} {mark}" for pin, (mark, _) in others)
+            names = [name for name in data.variables() if name not in stored]
+            names += [f"the stored value {name}" for name in data.variables() if name in stored]
+            raise refuse(f"{marked}, but {group} {data.to_liberty()!r} reads {_listed(names)}, "
+                         f"and the reader takes a scan mux only as a 2:1 mux of pins")
         return None
     if not scan_marks:
         return None

@@ -8,10 +8,13 @@ from ..errors import FunctionError
 from .expr import parse
 from .form import (BOTH_ACTIVE_VALUES, DATA, HIGH, LOW, SCAN_DATA, SCAN_ENABLE, Cell, Library, Output, RoleError,
                    State, cell_kind, derive_roles)
+from .source import read_source
 
 _UNHANDLED_GROUPS = {"statetable", "ff_bank", "latch_bank", "bus", "bundle", "mode_definition"}
 _STATE_GROUPS = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")}
 _STATE_ATTRIBUTES = ("clear", "preset", "clear_preset_var1", "clear_preset_var2")
+_FUNCTION_ATTRIBUTES = {"clocked_on", "next_state", "clocked_on_also", "enable", "data_in", "enable_also",
+                        *_STATE_ATTRIBUTES}     # the rest, such as power_down_function, leave the function alone
 
 # What a file says of scan pins, as (role, level). nextstate_type gives no level, and
 # test_cell's signal_type does.
@@ -22,15 +25,15 @@ _TEST_MARKS = {"test_scan_in": (SCAN_DATA, None), "test_scan_in_inverted": (SCAN
 
 def read_liberty(path, cells=None) -> Library:
     path = Path(path)
-    if not path.is_file():
-        raise FunctionError(f"Liberty file {path} is missing")
-    return read_liberty_text(path.read_text(), str(path), tuple(sorted(cells)) if cells else None)
+    return read_liberty_text(read_source(path, "Liberty"), str(path), tuple(sorted(cells)) if cells else None)
 
 
 @lru_cache(maxsize=8)
 def read_liberty_text(text: str, path: str = "<text>", cells: tuple[str, ...] | None = None) -> Library:
     from liberty.parser import LibertyParser
 
+    if not text.strip():
+        raise FunctionError(f"{path}: the file is empty")
     lines = _Lines(text, path)
     lines.check_braces()
     parser = LibertyParser()
@@ -71,7 +74,7 @@ class _Lines:
     def __init__(self, text: str, path: str):
         self.text = text
         self.path = path
-        self.lines = text.splitlines()
+        self.lines = text.removesuffix("\n").split("\n")     # splitlines would also break at form feeds
         self.cells: dict[str, list[int]] = {}
         for match in re.finditer(r'\bcell\s*\(\s*"?([^")\s]+)"?\s*\)', text):
             self.cells.setdefault(match.group(1), []).append(text.count("\n", 0, match.start()))
@@ -215,9 +218,11 @@ def _state(group, fail) -> State:
         raise fail(f"{kind} group must name two state variables, not {list(variables)}", located)
 
     trigger_name, data_name = _STATE_GROUPS[kind]
+    handled = (trigger_name, data_name) + _STATE_ATTRIBUTES
     for attribute in group.attributes:
-        if attribute.name not in (trigger_name, data_name) + _STATE_ATTRIBUTES:
-            raise fail(f"{kind} attribute {attribute.name} is not handled", located, rf"\b{attribute.name}\s*:")
+        if attribute.name in _FUNCTION_ATTRIBUTES and attribute.name not in handled:
+            raise fail(f"{kind} attribute {attribute.name} is not handled by the function reader", located,
+                       rf"\b{attribute.name}\s*:")
 
     found = {}
     for key in (trigger_name, data_name, "clear", "preset"):

@@ -3,7 +3,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from ..errors import FunctionError
-from .arcs import cell_arcs, holding_states, inactive_level, sensitive_polarity
+from .arcs import async_forces, cell_arcs, holding_states, inactive_level, sensitive_polarity
 from .form import OUTPUT, Cell, Library
 
 LIBERTY_SUFFIXES = (".lib", ".liberty")
@@ -36,14 +36,17 @@ def describe(cell: Cell) -> list[str]:
     lines = [f"cell {cell.name} ({cell.kind}, {cell.source})", ""]
 
     # PINS
+    forces: dict[str, list[str]] = {}
+    for force in async_forces(cell):
+        forces.setdefault(force.pin, []).append(force.text())
     rows = []
     for pin in cell.pins:
         if pin.role == OUTPUT:
-            rows.append((pin.name, pin.direction, pin.role, "-", "-", "-"))
+            rows.append((pin.name, pin.direction, pin.role, "-", "-", "-", "-"))
             continue
-        rows.append((pin.name, pin.direction, pin.role, pin.active or "-",
-                     sensitive_polarity(pin, "high"), sensitive_polarity(pin, "low")))
-    lines += table(("pin", "direction", "role", "active", "glitch held high", "glitch held low"), rows)
+        rows.append((pin.name, pin.direction, pin.role, pin.active or "-", sensitive_polarity(pin, "high"),
+                     sensitive_polarity(pin, "low"), ", ".join(forces.get(pin.name, ["-"]))))
+    lines += table(("pin", "direction", "role", "active", "glitch held high", "glitch held low", "forces"), rows)
     idle = [f"{pin.name} {inactive_level(pin)}" for pin in cell.pins if inactive_level(pin)]
     if idle:
         lines.append(f"inactive levels: {', '.join(idle)}")

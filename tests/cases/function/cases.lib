@@ -117,4 +117,62 @@ library (ufxtalk_function_cases) {
       next_state : "(SEN*SDI)+(!SEN*DI)";
     }
   }
+
+  /* FLIP-FLOP WITH A POWER-DOWN FUNCTION */
+  cell (uf_dff_pdf) {
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : "VPWR";
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : "VGND";
+    }
+    pin (DI) {
+      direction : input;
+    }
+    pin (CK) {
+      direction : input;
+      clock : true;
+    }
+    pin (QO) {
+      direction : output;
+      function : "IQ";
+      power_down_function : "!VPWR+VGND";
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CK";
+      next_state : "DI";
+      power_down_function : "!VPWR+VGND";
+    }
+  }
+
+  /* FLIP-FLOP STORING THE INVERTED VALUE, WITH SET AND RESET */
+  cell (uf_dffasr_qn) {
+    pin (DI) {
+      direction : input;
+    }
+    pin (CK) {
+      direction : input;
+      clock : true;
+    }
+    pin (ST_N) {
+      direction : input;
+    }
+    pin (RS_N) {
+      direction : input;
+    }
+    pin (QON) {
+      direction : output;
+      function : "IQN";
+    }
+    ff (IQN,IQNN) {
+      clocked_on : "CK";
+      next_state : "!DI";
+      clear : "!ST_N";
+      preset : "!RS_N";
+      clear_preset_var1 : L;
+      clear_preset_var2 : L;
+    }
+  }
 }
