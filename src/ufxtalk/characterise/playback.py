@@ -24,19 +24,25 @@ class Comparison(NamedTuple):
     ratio: float        # error over the allowed error
 
 
-def read_limits(path):
-    """The specification's arc bound: a share and an absolute time, either of which passes."""
+def limit_values(path, names):
+    """Positive numbers from the [limits] table of the specification's limits file."""
     path = Path(path)
     if not path.is_file():
         raise CharacterisationError(f"limits file {path} is missing")
     try:
         limits = tomllib.loads(path.read_text())["limits"]
-        share, seconds = limits["arc_error_pct"] / 100.0, limits["arc_error_ps"] * 1e-12
-    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise CharacterisationError(f"{path}: no [limits] arc_error_pct and arc_error_ps ({error})") from None
-    if not (share > 0 and seconds > 0):
-        raise CharacterisationError(f"{path}: arc bounds must be positive")
-    return share, seconds
+        values = tuple(float(limits[name]) for name in names)
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise CharacterisationError(f"{path}: no [limits] {' and '.join(names)} ({error})") from None
+    if not all(value > 0 for value in values):
+        raise CharacterisationError(f"{path}: limits {', '.join(names)} must be positive")
+    return values
+
+
+def read_limits(path):
+    """The specification's arc bound: a share and an absolute time, either of which passes."""
+    percent, picoseconds = limit_values(path, ("arc_error_pct", "arc_error_ps"))
+    return percent / 100.0, picoseconds * 1e-12
 
 
 def error_ratio(table_seconds, ngspice_seconds, share, seconds):
