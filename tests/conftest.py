@@ -35,3 +35,32 @@ def hand_fields(kit, header):
         return fake, DeckFields(fake, kitfacts.corner("tt"), header, spec)
 
     return make
+
+
+# LISTED MISSES
+
+PENDING = Path(__file__).parent.parent / "signoff" / "pending"
+
+
+def pending_keys(path=PENDING):
+    keys = set()
+    for line in Path(path).read_text().splitlines():
+        text = line.strip()
+        if text and not text.startswith("#"):
+            keys.add(text.split()[0])
+    return keys
+
+
+@pytest.fixture
+def listed_miss():
+    """A case that misses stays in as a listed miss. It passes while its key stands on
+    signoff/pending, and fails once the case passes, so that the row is taken off."""
+
+    def check(key, missed, figure):
+        listed = key in pending_keys()
+        if missed:
+            assert listed, f"{key} misses ({figure}) and is not on signoff/pending"
+        else:
+            assert not listed, f"{key} passes now ({figure}), so its row must come off signoff/pending"
+
+    return check

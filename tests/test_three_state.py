@@ -6,7 +6,7 @@ from ufxtalk.characterise import nldm
 from ufxtalk.characterise.cell import CellSpec
 from ufxtalk.characterise.fields import DISABLE_CHANGE, PULL_OHMS, DeckFields
 from ufxtalk.characterise.runner import Runner
-from ufxtalk.errors import SimulationError
+from ufxtalk.errors import CharacterisationError, SimulationError
 from ufxtalk.function import expr
 from ufxtalk.function.arcs import Arc, ArcState
 from ufxtalk import kit as kitfacts
@@ -30,16 +30,17 @@ def tristate(hand_fields, header):
     return fake, DeckFields(fake, kitfacts.corner("tt"), header, spec)
 
 
-def measure(fake, fields, arc, folder):
+def measure(fake, fields, arc, folder, history=nldm.FLOATING):
     sides = nldm.sides_of(arc)
-    vectors = nldm.arc_simulator(Runner(fake, folder, jobs=1), fields, "TE_B", arc.timing_type, sides)(
-        [(0.12, 0.05)])[(0.12, 0.05)]
+    vectors = nldm.arc_simulator(Runner(fake, folder, jobs=1), fields, "TE_B", arc.timing_type, sides,
+                                 history=history)([(0.12, 0.05)])[(0.12, 0.05)]
     return {(dict(sides[quantity.state].values)["A"], quantity.table): value for quantity, value in vectors.items()}
 
 
-def test_enabled_output_starts_at_the_opposite_rail(tristate, tmp_path):
+@pytest.mark.parametrize("history", nldm.HISTORIES)
+def test_enabled_output_starts_at_the_opposite_rail(tristate, tmp_path, history):
     fake, fields = tristate
-    measured = measure(fake, fields, ENABLE, tmp_path)
+    measured = measure(fake, fields, ENABLE, tmp_path, history)
 
     # The switch closes at the 50 % crossing of TE_B, so Z charges from the held rail through
     # the 1 kohm switch alone. A Z that was not held would start mid-rail or not cross at all.
@@ -79,3 +80,21 @@ def test_output_that_never_turns_off_fails(tristate, tmp_path):
     with pytest.raises(SimulationError, match="delay_p0r, slew_p0r failed after 2 longer windows"):
         measure(fake, fields, DISABLE, tmp_path)
 
+
+
+def test_held_history_is_for_enable_arcs_only(tristate, tmp_path):
+    fake, fields = tristate
+    with pytest.raises(CharacterisationError, match="three_state_disable has no held history"):
+        measure(fake, fields, DISABLE, tmp_path, nldm.HELD)
+    with pytest.raises(CharacterisationError, match="enable history 'charged' is none of"):
+        measure(fake, fields, ENABLE, tmp_path, "charged")
+
+
+def test_held_history_closes_the_switch_at_the_operating_point(tristate, tmp_path):
+    fake, fields = tristate
+    measure(fake, fields, ENABLE, tmp_path / "floating")
+    measure(fake, fields, ENABLE, tmp_path / "held", nldm.HELD)
+    floating = next((tmp_path / "floating").rglob("deck.sp")).read_text()
+    held = next((tmp_path / "held").rglob("deck.sp")).read_text()
+    assert "alter @vhctl[pwl] = [ 0 0 1e-11 0 1.1e-11 1 " in floating
+    assert "alter @vhctl[pwl] = [ 0 1 1e-11 1 1.1e-11 1 " in held

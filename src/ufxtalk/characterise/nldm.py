@@ -22,6 +22,13 @@ FIXTURES = {COMBINATIONAL: None, ENABLE: "hold", DISABLE: "pull"}
 POINTS_PER_DECK = 6             # loads of one slew in one ngspice run
 ENABLE_START = HOLD_CLOSES + HOLD_SWITCHING + HOLD_LENGTH + HOLD_OPENS_BEFORE
 
+# Enable histories. The tables take Z floating at the operating point and then held, as
+# signoff's own runs do. A bus held at the opposite rail for much longer is modelled by
+# holding Z through the operating point, which enables later (doc/results.md).
+FLOATING = "floating"
+HELD = "held"
+HISTORIES = (FLOATING, HELD)
+
 
 class Quantity(NamedTuple):
     state: int          # index into the arc's side states
@@ -117,11 +124,15 @@ def family(fields):
     return "nldm_io" if fields.spec.library == "io" else "nldm"
 
 
-def arc_simulator(runner, fields, pin, timing_type, sides):
+def arc_simulator(runner, fields, pin, timing_type, sides, history=FLOATING):
     spec = fields.spec
     arc = f"{pin}->{spec.output}"
     if timing_type not in EDGES:
         raise CharacterisationError(f"{spec.name} {arc}: timing type {timing_type} has no deck")
+    if history not in HISTORIES:
+        raise CharacterisationError(f"{spec.name} {arc}: enable history {history!r} is none of {HISTORIES}")
+    if history != FLOATING and timing_type != ENABLE:
+        raise CharacterisationError(f"{spec.name} {arc}: {timing_type} has no {history} history")
     template = EDGES[timing_type]
     start = ENABLE_START if timing_type == ENABLE else START
     kind = "" if timing_type == COMBINATIONAL else f" {timing_type}"
@@ -146,7 +157,7 @@ def arc_simulator(runner, fields, pin, timing_type, sides):
                 if timing_type == ENABLE:
                     window.update(t_close=HOLD_CLOSES, t_closed=HOLD_CLOSES + HOLD_SWITCHING,
                                   t_open=start - HOLD_OPENS_BEFORE - HOLD_SWITCHING,
-                                  t_opened=start - HOLD_OPENS_BEFORE)
+                                  t_opened=start - HOLD_OPENS_BEFORE, held_from_start=int(history == HELD))
                 names = {}
                 for out_edge, values in fields.edges(pin, side).items():
                     tag = f"p{position}{out_edge[0]}"
@@ -155,10 +166,12 @@ def arc_simulator(runner, fields, pin, timing_type, sides):
                     names[Quantity(number, f"cell_{out_edge}")] = f"delay_{tag}"
                     names[Quantity(number, f"{out_edge}_transition")] = f"slew_{tag}"
                 wanted[point] = names
-            title = f"nldm{kind} {spec.name} {arc} when {side.when() or '-'} slew {slew:.10g}"
+            title = (f"nldm{kind} {spec.name} {arc} when {side.when() or '-'} slew {slew:.10g}"
+                     + (f" {history} from the operating point" if history != FLOATING else ""))
             text = fields.bench(title=title, pin=pin, side=side, load="1f", analyses="\n".join(analyses),
                                 fixture=FIXTURES[timing_type])
-            folder = (f"nldm/{spec.name}/{pin}{'_' + timing_type if kind else ''}/"
+            folder = (f"nldm/{spec.name}/{pin}{'_' + timing_type if kind else ''}"
+                      f"{'_' + history if history != FLOATING else ''}/"
                       f"s{number}_{slew:.6g}_{members[0].load:.6g}" + (f"_r{attempt}" if attempt else ""))
             label = f"{spec.name} {arc}{kind} when '{side.when() or '1'}' slew {slew:g}"
             batches.append((Run(family=family(fields), point=label, deck=text, folder=folder,
