@@ -1,18 +1,28 @@
 Design review
 =============
 
-The architecture plan was reviewed before any design work, in two rounds.
-The first round looked for failures in ordinary operation, in limits and mode
-changes, and in the budgets, and left eleven findings (R1 to R11). The second
-round covered the move from a Thevenin driver to current-source driver models
-and left four more (R12 to R15). Every fix below is in the plan, and no
-requirement was eased.
+The architecture plan went through six rounds of design review. The first
+came before any design work. It looked for failures in ordinary operation, in
+limits and mode changes, and in the budgets, and left eleven findings (R1 to
+R11). The second round covered the move from a Thevenin driver to
+current-source driver models and left four more (R12 to R15). The third round
+came from a reading of the plan and the specification, and its six cases (R16
+to R21) are the ones we ran for issue 7. The fourth round covered the plan's
+changes after those cases and left five findings (R22 to R26). This file holds
+those four rounds, 26 rows in all (R1 to R26), and every fix in them is in the
+plan. Rows R27 to R36 of the fifth and sixth rounds belong to a later issue
+about coupled nets and are not added here.
 
-Each row gives the failing case with the figures of the design review's own
-runs, its severity, the fix that the plan took, and the test or run that
-covers it. R1, R3, R5 and R10 have their tests. Every other row stands on
-``signoff/pending`` under the key in its last column, so each signoff run
+Each row gives the failing case with its figures, its severity, the fix that
+the plan took, and the test or run that covers it. The figures of R16 to R21
+come from our issue 7 runs, and those of every other row from the design
+review's own runs. R1, R3, R5 and R10 have their tests. Every other row stands
+on ``signoff/pending`` under the key in its last column, so each signoff run
 prints it until its test is built.
+
+The later sections hold the six issue 7 cases and the reviews of the changes
+made for issues 9, 3 and 4 (rows D1 to D4, rows F1 to F11, and the cases of
+issue 4).
 
 First round
 -----------
@@ -208,15 +218,195 @@ with nonlinear transients, and the changed parts were reviewed once more.
      - Test not built yet (a net whose reduced order must be raised).
        Pending as ``plan:review:R15``.
 
+Third round
+-----------
+
+The third round read the plan and the specification and simulated nothing.
+Its six cases are the issue 7 cases below, which we ran in the shortest
+computation that would show each one (case 1 is R16, case 2 is R17 and so on
+to case 6, which is R21). The runs and their full figures stand there and are
+not repeated here. Five cases held. R21 did not hold at tt, but the plan keeps
+its fix, because ss and ff were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R16
+     - Three aggressors whose dips each hold the victim's crossing only while
+       the others hold it too. Coordinate ascent, which moves one aggressor
+       at a time, ends 29.8% short of the joint optimum, and 48.0% short on
+       the plan's grids (issue 7 case 1).
+     - high
+     - The first batch adds a joint grid of 64 common offsets that moves all
+       aggressors together with their noise peaks lined up. The fine grids
+       start from the better of the joint and single points.
+     - Test not built yet (the max and min delta of three-aggressor nets
+       against a joint alignment sweep in ngspice). Pending as
+       ``plan:calc:joint-alignment``.
+   * - R17
+     - No rule said which 50% crossing counts when noise makes several. With
+       one 200 mV dip the first crossing gives a max delta of 133.3 ps and
+       the last 199.7 ps (issue 7 case 2).
+     - high
+     - The max delay is the last crossing at the receiver and the min delay
+       the first, in the calculator and in every ngspice deck.
+     - Test not built yet (a test net that crosses 50% more than once).
+       Pending as ``plan:calc:last-crossing``.
+   * - R18
+     - The aggressor's arc and side state were not chosen, and the default
+       arc is the weakest. A sg13g2_a21oi_1 aggressor's current at Y = 0.6 V
+       differs 1.81 times between arcs and 1.34 times between side states
+       (issue 7 case 3).
+     - high
+     - Unless the net record names them, each aggressor takes the arc and
+       side state that give the largest delta or glitch.
+     - Test not built yet (a sg13g2_a21oi_1 aggressor against ngspice in all
+       its states). Pending as ``plan:calc:strongest-aggressor``.
+   * - R19
+     - The SDF min started from the slowest side state. Y of sg13g2_a21oi_1
+       rises 154.5 ps after B1 falls in the fastest side state and 203.9 ps
+       after it in the slowest, into 23.4 fF (issue 7 case 4).
+     - high
+     - The IOPATH min is the gate delay of the fastest allowed side state
+       and the max that of the slowest. Each receiver's INTERCONNECT takes
+       its min and max delta from the same side states (R20).
+     - Test not built yet (the SDF min is the fastest state's base plus its
+       min delta). Pending as ``plan:output:sdf-min-side-state``.
+   * - R20
+     - The delta went into both IOPATH and INTERCONNECT, and OpenSTA 3.1.0
+       adds the two. A 100 ps delta written in both gave 450 ps where
+       350 ps is right (issue 7 case 5).
+     - high
+     - IOPATH holds the gate delay alone, and each receiver's INTERCONNECT
+       holds its wire delay plus that receiver's own delta.
+     - Test not built yet (OpenSTA's min and max stage sums read back on a
+       net with two receivers). Pending as ``plan:output:sdf-delta-once``.
+   * - R21
+     - The async threshold was measured at one clock level. RESET_B of
+       sg13g2_dfrbp_1 flips at 0.5870 V with CLK low and 0.5864 V with CLK
+       high at tt, so the case did not hold there. ss and ff were not run
+       (issue 7 case 6).
+     - low
+     - The flip level is measured at both clock levels and both D values,
+       and the level nearest the inactive rail is written. The RESET_B
+       verdict is played back at both clock levels.
+     - Test not built yet (the sg13g2_dfrbp_1 threshold test at each
+       corner). Pending as ``plan:noise:thresholds:dfrbp_1``.
+
+Fourth round
+------------
+
+After the third round the plan changed in five places:
+
+- the joint alignment grid and the last and first crossings (R16, R17)
+- the strongest aggressor state (R18)
+- the SDF split between IOPATH and INTERCONNECT (R19, R20)
+- async thresholds at both clock levels (R21)
+- the driver model, after a probe of sg13g2_a21oi_1, sg13g2_buf_8 and
+  sg13g2_IOPadIn on a coupled 1 mm Metal2 net
+
+In the driver model the stage that drives a weak stage input is modelled too,
+the switching tables span -V to 2V of their own supply, and a settled victim
+pulled back across 50% is a noise failure. A reviewer who had no part in the
+changes got the requirements and the whole plan, ran short ngspice, numpy and
+OpenSTA cases, and reported five faults. The figures below are the reviewer's,
+and ``doc/probes`` holds no run of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R22
+     - sg13g2_a21oi_1 rising beside sg13g2_buf_8 at tt. The last-crossing
+       delta is 1.32, 1.48, 1.82 and 1.87 ns at alignments from 0.8 ns to
+       the window edge at 2.07 ns, and 2.31 ns at 2.6 ns, so the window edge
+       sets the reported figure. The glitch on the victim held low reaches
+       0.776 V and on the victim held high dips to 0.361 V, and both cross
+       50%.
+     - high
+     - Before the search, the glitch is computed on the victim held at its
+       initial and at its final level. A 50% crossing at the receiver makes
+       that net's max or min delta a noise failure, never a number bounded
+       by the window.
+     - Test not built yet (a weak-victim case net reported as a noise
+       failure by the calculator and by ngspice). Pending as
+       ``plan:review:R22``.
+   * - R23
+     - A triangular 200 mV dip on a victim rising at 1 mV/ps. Centred at
+       199 ps the last crossing is at 199.3 ps, and centred at 201 ps the dip
+       no longer reaches 50% and the delta is 0. One ngspice run at the
+       reported alignment can therefore read 0 against 199 ps.
+     - medium
+     - A reported max or min is compared with the max or min of an ngspice
+       sweep. An unseen alignment within the model's error band of a change
+       in crossing count is listed with its reason instead of being compared
+       point against point.
+     - Not built yet (the max and min delta proof rows, and the listed
+       alignments in the report). Pending as ``plan:review:R23``.
+   * - R24
+     - A numpy step took 0.33 ms with 192 alignments, four current tables
+       and a reduced order of 16, and 0.69 ms with 256 alignments, eight
+       tables and order 20. Batching five aggressor states through the
+       search took 3.17 ms, so the one-second budget no longer held.
+     - medium
+     - The aggressor state is chosen in one batch before the search and
+       confirmed after it. The budget is measured again once the two-stage
+       models exist.
+     - Benchmark not built yet (the calculator benchmark and its recorded
+       ratio). Pending as ``plan:review:R24``.
+   * - R25
+     - One 4 ns transient of a victim and three sg13g2_buf_8 aggressors on
+       1 mm took 3.86 s. The joint sweep at 8 points per axis is 1,024
+       transients per net and corner, or 33 min on two cores.
+     - medium
+     - The full joint sweep runs by command. CI runs the neighbourhood of
+       the calculator's optimum and the joint diagonal on one net at one
+       corner, budgeted by its measured transient count.
+     - Not built yet (the CI budget table with the measured count). Pending
+       as ``plan:review:R25``.
+   * - R26
+     - A sg13g2_a21oi_1 aggressor rising beside a held-low sg13g2_buf_1
+       victim. The peaks range from 143.4 mV (B1 with A1 and A2 low) down
+       to 102.4 mV (A2, and B1 with A1 high), 41 mV apart and inside the
+       50 mV glitch bound, so the proof could not tell the strongest state
+       from the weakest.
+     - medium
+     - The chosen state must be ngspice's largest wherever the top two
+       differ by more than the model's glitch error, on a net whose spread
+       between states exceeds twice the glitch bound. A planted patch that
+       chooses the weakest state must fail.
+     - Not built yet (the aggressor-state check and its planted patch).
+       Pending as ``plan:review:R26`` and
+       ``plan:fault:weakest-aggressor-state``.
+
+The reviewer also found that the thick-oxide first stage of the IO cell swings
+to iovdd (3.3 V at tt, 3.6 V at ff), beyond twice the core vdd, so the span of
+a switching table is given in its stage's own supply. OpenSTA 3.1.0 read a
+negative INTERCONNECT minimum of -0.8 ns with no warning and used the min and
+max values apart, as the SDF split needs.
+
 Issue 7 cases
 -------------
 
 Issue 7 brought six more cases, found by reading the plan and the
-specification. We ran the shortest computation that would show each one. The
-decks, scripts and printed results are kept in ``doc/probes/issue7``, one
-folder per case. The parts they concern are not built yet. Each case that held
-is therefore a rule for its part, written into its row of ``signoff/pending``,
-and the rule must be met when that part is built.
+specification. They are the third round of the design review (R16 to R21). We
+ran the shortest computation that would show each one. The decks, scripts and
+printed results are kept in ``doc/probes/issue7``, one folder per case. The
+parts they concern are not built yet. Each case is therefore a rule for its
+part, written into its row of ``signoff/pending``, and the rule must be met
+when that part is built. The severities are the ones we gave at the time. The
+design review rates case 4 (R19) high and case 6 (R21) low.
 
 .. list-table::
    :header-rows: 1
@@ -296,10 +486,12 @@ and the rule must be met when that part is built.
        and D=0 alike. The levels differ by 0.6 mV and the CLK-low level is
        the higher one, nearer the inactive rail.
      - none
-     - None. A deck with CLK low already gives the level nearest the
-       inactive rail at tt.
-     - Wrong at tt, so there is no pending row. The RESET_B threshold
-       stands under ``plan:noise:thresholds:dfrbp_1``.
+     - A deck with CLK low already gives the level nearest the inactive rail
+       at tt. Because ss and ff were not run, the plan still measures at both
+       clock levels and both D values, writes the level nearest the inactive
+       rail, and plays the verdict back at both clock levels (R21).
+     - Did not hold at tt. Not built yet. Pending as
+       ``plan:noise:thresholds:dfrbp_1``.
 
 Run control and layout
 ----------------------
@@ -324,7 +516,8 @@ ngspice decks against it and reported four faults. Each is fixed in the code.
      - The reuse key held the first line of ``ngspice -v``, which is
        ``******``. The whole banner names the release (ngspice-45) but not
        the build, and its creation date reads 1970. After ngspice is
-       replaced, every one of the 1,007 decks would be reused.
+       replaced, every one of the 1,007 decks of the tt run of that time
+       would be reused.
      - high
      - The key holds the whole banner and the sha256 of the ngspice
        executable.
@@ -486,11 +679,15 @@ The cases that held:
   delay is near zero.
 - The hold switch closes at 10 ps and opens 100 ps before the TE_B ramp,
   after a 2 ns hold.
-- The negative disable delay at slow TE_B ramps (-785 ps at tt, 2.51 ns,
-  5.5 fF, 1 to Z) follows from the netlist. The PMOS gated by TE_B cannot
-  carry the current that the 10 kohm pull draws through 0.12 V once it
-  starts to turn off. The 1 to Z transition follows the TE_B ramp rather
-  than the pull resistor (269 ps at 0.33 ns and 1428 ps at 2.5 ns).
+- The negative disable delay at slow TE_B ramps follows from the netlist.
+  The disable deck at the time of the review pulled Z with 10 kohm, and the
+  reviewer's run with it gave -785 ps at tt, 2.51 ns and 5.5 fF, 1 to Z. The
+  PMOS gated by TE_B cannot carry the current that the 10 kohm pull draws
+  through 0.12 V once it starts to turn off. In the same runs the 1 to Z
+  transition followed the TE_B ramp rather than the pull resistor (269 ps at
+  0.33 ns and 1428 ps at 2.5 ns). The decks now pull with 50 kohm, because
+  10 kohm left the enabled Z at ss at 75% of vdd (``doc/results.md``). The
+  figures in this item were taken with the earlier 10 kohm pull.
 - The ebufn_2 enable and disable arcs have one output edge per side state
   and no ``when`` groups, while the S arc of sg13g2_mux2_1 keeps one
   ``when`` group per sense.
@@ -504,4 +701,4 @@ The review did not run the sample against committed libraries, which did
 not exist yet, nor time the CI run. Both are in ``doc/results.md``. The
 default arcs that take the slowest side state at each point came after the
 review, when the side states of sg13g2_mux2_1 A0 were found to cross over,
-and were not reviewed.
+and were not reviewed. The 50 kohm pull also came after the review.

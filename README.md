@@ -52,6 +52,7 @@ The sign-off is `signoff run signoff/ufxtalk.toml`, run from the project's root 
 | `src/ufxtalk/decks/` | ngspice bench template and the analysis blocks of each deck kind |
 | `src/ufxtalk/characterise/` | runner with watchdog and reuse, deck fields, edge windows, grid refinement, NLDM and three-state arcs, pin capacitance, the driver table and cell loop, the CI sample, the disable playback and progress |
 | `src/ufxtalk/liberty/` | Liberty as a tree of groups and attributes, and the library writer |
+| `src/ufxtalk/proof/` | the comparison of our tables with the kit's where signoff compares none |
 | `libraries/` | the committed libraries, stdcell and IO at tt, ss and ff, each naming the command that wrote it |
 | `tests/cases/` | inputs that we wrote: hand circuits, a quick deck, the CI sample, and the function-reader cases in Liberty and ALF |
 | `tests/fixtures/` | files copied from elsewhere by `tests/fixtures/copy.sh` (the ALF test library) |
@@ -68,7 +69,7 @@ The sign-off is `signoff run signoff/ufxtalk.toml`, run from the project's root 
 - Each input edge is its own transient from the DC state, because an internal node of a stack that has not settled moves the next edge's delay (doc/results.md gives the case).
 - The grid starts from the kit's index for each cell and gains points until bilinear interpolation is within 1.5% or 0.6 ps of a simulation at every edge midpoint and cell centre. sg13g2_IOPadIn adds loads of 0.48, 0.8 and 1.3 pF to the kit's index, which stops at 0.24 pF, because its written max_capacitance of 1.3 pF is set by the longest route we support (2 mm of Metal2 between two neighbours).
 - Where several side states make an output edge, every side state has its own `when` arc, and the default arc takes at each grid point the delay of the slowest of them with that side state's transition. The side states of sg13g2_mux2_1 A0 cross over (at tt and 1 fF the state with A1 high is 7 ps slower, and from 23 fF on the one with A1 low is), so no single side state could be the default. Refinement holds the default delays to the interpolation bound as well. The S arc of sg13g2_mux2_1 is non_unate by default and has a positive and a negative `when` arc.
-- An enable arc of sg13g2_ebufn_2 holds Z at the opposite rail through a 1 ohm switch that opens 100 ps before the TE_B ramp. A disable arc loads Z with the table's capacitor and 10 kohm to the opposite rail, and its delay ends when Z has moved 10% of vdd from its level before the edge. The delay is negative for slow TE_B ramps, because the driver weakens before TE_B reaches 50%.
+- An enable arc of sg13g2_ebufn_2 holds Z at the opposite rail through a 1 ohm switch that opens 100 ps before the TE_B ramp. A disable arc loads Z with the table's capacitor and 50 kohm to the opposite rail, and its delay ends when Z has moved 10% of vdd from its level before the edge. The delay is negative for slow TE_B ramps, because the driver weakens before TE_B reaches 50%.
 - Pin capacitance is the charge drawn from the input source over each edge divided by the swing, with the output loaded at the middle of the kit's index, under the first side state of the pin's first arc (the other inputs as low as the arc allows). The capacitance of Z is measured the same way with the driver off (TE_B high, A low). signoff does not simulate it, so a test holds it within 3% of the mean small-signal capacitance of AC runs over the swing (4.65 against 4.69 fF at tt).
 - Negative IOPadIn delays at slow rising pad ramps are expected, because the input stage switches near 0.59 V (tt) while the delay is measured from 50% of iovdd. Liberty and OpenSTA take them as they are.
 
@@ -77,10 +78,10 @@ The sign-off is `signoff run signoff/ufxtalk.toml`, run from the project's root 
 | item | our model | reason and measured effect |
 |---|---|---|
 | sg13g2_IOPadIn netlist | generated at build time from the kit's `sg13g2_io.spi` (`src/ufxtalk/netlists.py`): `.global sub!` tied to 0 V, and the pad and secondary protection diodes call renamed copies of `dantenna` and `dpantenna` whose models lack `tt` | With the kit's diode cards ngspice 45 aborted ("timestep too small") 15 of 16 tt pad edges at 48 and 240 fF. The one case where both ran (0.6 ns rising into 1.3 pF) differs by 0.011 ps, and up to the kit runs' abort the delays agree within 0.34 ps (0.075%). A model override after the kit's `.lib` lines is ignored by ngspice, so signoff gets this netlist through its `[[cell]] netlist` key. |
-| sg13g2_IOPadIn load axis | up to 1.3 pF, past the kit's 0.24 pF | The longest supported route. signoff's reference check compares no IOPadIn table with the kit's, for want of a shipped table of the same range. |
+| sg13g2_IOPadIn load axis | up to 1.3 pF, past the kit's 0.24 pF | The longest supported route. signoff's reference check compares no IOPadIn table with the kit's, for want of a shipped table of the same range, so `tests/test_kit_tables.py` compares them at the kit's own index points and holds the median error to the specification's 25%. It is 6.16% (tt), 5.14% (ss) and 6.52% (ff). The rise delay alone is further off (67.7% at tt), because the kit's hardly moves with the pad slew while ours turns negative at slow ramps. |
 | sg13g2_IOPadIn pad capacitance | 0.111 pF at tt, against the kit's 0.221 pF | Charge over swing on the generated netlist, where signoff's own run gives the same (111.4 fF). We have not found what the kit's figure holds beyond the pad diodes. |
-| three_state_disable transitions | the slew of Z under the 10 kohm pull resistor | A disabled output drives nothing, but OpenSTA warns on a disable arc without transition tables. |
-| three_state_enable history | Z floats at the operating point and is held for 2 ns before the switch opens | A stack node of sg13g2_ebufn_2 between two off transistors keeps the level it had while Z floated and leaks away slowly, so the enable delay grows with the hold. At tt, 1.107 ns TE_B slew and 9.08 fF, Z rises after 130.8 ps following a 0.1 ns hold, 136.7 ps after 2 ns, 137.7 ps after 4 ns and 144.3 ps with Z held through the operating point (`doc/probes/issue4/enable_hold.sp`). signoff's own enable runs start from a floating operating point and hold Z for about 1.5 ns (136.1 ps at that point), so a table of the fully held case missed them by 5.1%. |
+| three_state_disable transitions | the slew of Z under the 50 kohm pull resistor | A disabled output drives nothing, but OpenSTA warns on a disable arc without transition tables. |
+| three_state_enable history | Z floats at the operating point and is held for 2 ns before the switch opens | A stack node of sg13g2_ebufn_2 between two off transistors keeps the level it had while Z floated and leaks away slowly, so the enable delay grows with the hold. At tt, 1.107 ns TE_B slew and 9.08 fF, Z rises after 130.8 ps following a 0.1 ns hold, 136.7 ps after 2 ns, 137.7 ps after 4 ns and 144.3 ps with Z held through the operating point (`doc/probes/issue4/enable_hold.sp`). signoff's own enable runs start from a floating operating point and hold Z for about 1.5 ns (136.1 ps at that point), so a table of the fully held case missed them by 5.1%. A bus held at the opposite rail for much longer enables later than the written tables. `tests/test_enable_history.py` runs the enable deck with Z held through the operating point at that point and lists the miss on `signoff/pending`: Z rises after 144.3 ps against the table's 135.4 ps (+6.5%, 1.23 of the arc bound), while Z falling and both transitions stay within the bound. |
 
 ## Function reader
 
@@ -88,16 +89,18 @@ The sign-off is `signoff run signoff/ufxtalk.toml`, run from the project's root 
 
 | table | contents |
 |---|---|
-| pins | direction, role (data, clock, async set, async clear, scan enable, scan data, enable, three-state control, output), active level, and the glitch direction that can upset the pin when it is held high and when it is held low |
+| pins | direction, role (data, clock, async set, async clear, scan enable, scan data, enable, three-state control, output), active level, the glitch direction that can upset the pin when it is held high and when it is held low, and for an async set or clear the level at which it holds each output |
 | arcs | related pin, output, Liberty's timing_type and timing_sense, and one row per side state with the input edge and the output table it fills |
 | holding states | every input and stored state (named by the first state variable, such as IQ) that holds each output high or low, and the states in which a three-state output floats |
 
 - Both readers give the same internal form: the cell kind, the pins, the output functions with their three-state conditions, and the ff or latch state with clock or enable, next state or data, clear, preset and the value of both state variables with clear and preset active.
 - Roles come from the state group. A 2:1 mux of pins in next_state is a scan mux when the file marks it so, because its function alone cannot tell a scan mux from a data mux, nor which input is the scan data. Liberty marks it with `nextstate_type` (scan_in, scan_enable, data) and with the `signal_type` of the test_cell group (test_scan_in, test_scan_enable, test_scan_enable_inverted), and ALF with SIGNALTYPE and POLARITY. The scan enable's active level follows from the input that it picks as scan data, or from its own mark. An unmarked mux is read as data pins, and marks that contradict the mux or each other refuse the cell.
+- Liberty's clear resets the first state variable, and some libraries make that the inverted one. In asap7's DFFASRHQNx1 the clear is SETN, because it resets IQN and QN is IQN. We keep Liberty's role and add the level that each async pin forces on each output, taken from the behaviour model with only that pin active, so SETN reads "async clear" and "QN low". An output that the pin does not hold at one level is listed as not forced, because it follows other inputs or can float.
 - ALF's SIGNALTYPE, POLARITY and ACTION must agree with the roles found in the BEHAVIOR block.
 - Arcs and holding states come from one model of the cell's behaviour over every input and stored state, so a side state lists every other input, and the stored value where it matters. An arc from an async set or clear is typed clear where the output falls and preset where it rises, as the kit's libraries type them (RESET_B of sg13g2_dfrbp_1 has a clear arc to Q and a preset arc to Q_N). A release that moves an output (through an open latch, or out of clear and preset both active) is typed the same way, as sg13g2_dllrq_1 types its RESET_B release.
 - An async set or clear and a latch enable are upset by a glitch away from their held level. Every other input is upset both ways and is judged against its DC thresholds.
-- A cell with a construct outside what the readers handle is refused by name, with the file, line and construct, and asking for it is an error. The Liberty reader refuses statetable, bus and bundle groups, inout pins, and a clocked_on, enable, clear, preset or three_state that is not a single pin. The ALF reader refuses everything outside its subset, such as master_clock, slave_clock, double_edge and `~>`.
+- A file must be text. A control byte other than tab, newline, carriage return or form feed fails the file with its offset, as does a GDS stream that was given a `.lib` name. A byte that is not UTF-8 is accepted inside a `/* */` or `//` comment, because vendor files carry latin-1 copyright signs there, and outside a comment it fails the file with its line and offset. A leading UTF-8 byte-order mark is read past, and a file of nothing but whitespace is reported as empty.
+- A cell with a construct outside what the readers handle is refused by name, with the file, line and construct, and asking for it is an error. The Liberty reader refuses statetable groups (the clock gates sky130_fd_sc_hd dlclkp and sdlclkp among them), bus and bundle groups, inout pins, and a clocked_on, enable, clear, preset or three_state that is not a single pin. In the ff and latch groups it refuses clocked_on_also and enable_also, and reads past attributes that leave the function alone, such as power_down_function. A next_state that is no 2:1 mux of pins refuses the cell when the file marks scan pins, and the message lists the marks and the inputs that next_state reads. sky130's sedfxtp and sedfxbp are refused this way, because their data enable makes a mux of three inputs. The ALF reader refuses everything outside its subset, such as master_clock, slave_clock, double_edge and `~>`.
 - The ALF test library (the "Opensource ALF test file") reached us without line breaks, so by ALF's rules all of it after the first `//` is comment. `tests/fixtures/copy.sh` keeps that copy and writes a second one with the line breaks after its comments put back, and the reader reports the first copy as a file that is all comment.
 
 ## Runs

@@ -10,7 +10,7 @@ The committed libraries hold sg13g2_IOPadIn (in `ufxtalk_io_CORNER.lib`) and sg1
 | ss | 17,458 | 1,148 | 1,601 | 400 s | 2.70% |
 | ff | 19,422 | 2,863 | 85 | 887 s (5,772 s of ngspice time) | 4.09% |
 
-The kit median is signoff's `reference` item over every delay and slew table of the stdcells that the kit ships at that corner. signoff compares no IOPadIn table with the kit's, because the kit ships none with our load range.
+The kit median is signoff's `reference` item over every delay and slew table of the stdcells that the kit ships at that corner. signoff compares no IOPadIn table with the kit's, because the kit ships none with our load range. Our own comparison of those tables stands in (below).
 
 ### Grids
 
@@ -67,6 +67,31 @@ Every one lies within the specification's 5% or 2 ps. Our playback of the three_
 | signoff (logic 34 s, arcs 42 s, disable playback 23 s, faults 20 s, all three corners) | about 60 s |
 
 The same run on all eight cores took 3 min 5 s. Both are far inside the specification's 60 minutes.
+
+### IOPadIn against the kit's tables
+
+`tests/test_kit_tables.py` compares our sg13g2_IOPadIn delay and transition tables with the kit's sg13g2_io Liberty of the same corner, at every point of the kit's index (7 slews by 6 loads, all inside our tables). Our table is interpolated there, and the error is a share of the kit's value. The test holds the median over all four tables to the specification's 25% for a plain netlist. The figures below are those of the committed libraries.
+
+| corner | entries | median | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|---|---|
+| tt | 168 | 6.16% | 67.7% | 1.5% | 4.6% | 6.7% |
+| ss | 168 | 5.14% | 23.3% | 1.9% | 4.0% | 5.8% |
+| ff | 168 | 6.52% | 149.3% | 2.2% | 5.0% | 7.0% |
+
+The rise delay is the outlier. The kit's hardly moves with the pad slew (82.9 ps at 24 fF for every slew from 0.12 to 3.5 ns at tt), while ours falls with it and turns negative at slow ramps, because the input stage switches near 0.59 V while the delay is measured from 50% of iovdd. signoff's own runs on our netlist agree with our tables at every IOPadIn arc item.
+
+### Enable after a long hold
+
+`tests/test_enable_history.py` runs the enable deck of sg13g2_ebufn_2 with Z held at the opposite rail through the operating point, at tt, a 1.107 ns TE_B slew and 9.08 fF (the centre of one cell of the table), and compares it with the committed tables.
+
+| table | held through the operating point | written table | error | share of the arc bound |
+|---|---|---|---|---|
+| cell_rise | 144.3 ps | 135.4 ps | +6.5% | 1.23 |
+| rise_transition | 195.0 ps | 202.6 ps | -3.7% | 0.78 |
+| cell_fall | 206.3 ps | 199.8 ps | +3.2% | 0.62 |
+| fall_transition | 50.7 ps | 51.8 ps | -2.1% | 0.44 |
+
+The rising delay misses and stands on `signoff/pending` as a listed case. A three-state enable victim must start from this held state.
 
 ## First release: NLDM at tt, sg13g2_buf_8 and sg13g2_a21oi_1
 
