@@ -11,7 +11,8 @@ to R21) are the ones we ran for issue 7. The fourth round covered the plan's
 changes after those cases and left five findings (R22 to R26). This file holds
 those four rounds, 26 rows in all (R1 to R26), and every fix in them is in the
 plan. Rows R27 to R36 of the fifth and sixth rounds belong to a later issue
-about coupled nets and are not added here.
+about coupled nets and are not added here. Until they are, each stands on
+``signoff/pending`` as ``plan:review:R27`` to ``plan:review:R36``.
 
 Each row gives the failing case with its figures, its severity, the fix that
 the plan took, and the test or run that covers it. The figures of R16 to R21
