@@ -1,4 +1,3 @@
-import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
@@ -10,6 +9,7 @@ from ufxtalk.characterise.playback import error_ratio, read_limits
 from ufxtalk.characterise.runner import Runner
 from ufxtalk.characterise.sample import default_sources, timing_groups_of
 from ufxtalk.characterise.table import bilinear
+from ufxtalk.proof.kit_tables import table_arrays
 
 CELL = "sg13g2_ebufn_2"
 LIBRARY = "libraries/ufxtalk_stdcell_tt.lib"
@@ -33,16 +33,15 @@ def enable(kit, tmp_path_factory):
 
 def written_tables(arc, sides):
     library = parse_liberty(open(LIBRARY).read())
-    scale = kitfacts.header_facts(library, LIBRARY).time_scale
+    header = kitfacts.header_facts(library, LIBRARY)
     groups = timing_groups_of(library, CELL, arc.pin, arc.related, nldm.ENABLE, LIBRARY)
     default, sources = default_sources(groups, sides, LIBRARY)
+    point = (POINT[0] * header.time_scale, POINT[1] * header.capacitance_scale)
     tables = {}
     for table in default.groups:
         if table.group_name in sources:
-            index_1 = [float(value) for value in table.get_array("index_1")[0]]
-            index_2 = [float(value) for value in table.get_array("index_2")[0]]
-            values = np.array(table.get_array("values"), dtype=float) * scale
-            tables[table.group_name] = (sources[table.group_name], bilinear(index_1, index_2, values, *POINT))
+            index_1, index_2, values = table_arrays(table, header, f"{LIBRARY}: {table.group_name}")
+            tables[table.group_name] = (sources[table.group_name], bilinear(index_1, index_2, values, *point))
     return tables
 
 

@@ -8,6 +8,7 @@ import numpy as np
 
 from .. import kit as kitfacts
 from ..characterise.playback import limit_values
+from ..characterise.sample import plain
 from ..characterise.table import bilinear
 from ..errors import CharacterisationError, KitError, TableError
 
@@ -64,27 +65,24 @@ def _library(path):
     return library, header
 
 
-def _plain(value):
-    return str(value).strip().strip('"')
-
-
 def _timing_groups(library, cell, path):
     groups = {}
-    cells = [group for group in library.get_groups("cell") if _plain(group.args[0]) == cell]
+    cells = [group for group in library.get_groups("cell") if plain(group.args[0]) == cell]
     if len(cells) != 1:
         raise CharacterisationError(f"{path}: {len(cells)} cells named {cell}, not one")
     for pin in cells[0].get_groups("pin"):
         for timing in pin.get_groups("timing"):
             when = timing["when"]
-            key = (_plain(pin.args[0]), _plain(timing["related_pin"]), _plain(timing["timing_type"] or "combinational"),
-                   "" if when is None else _plain(when))
+            key = (plain(pin.args[0]), plain(timing["related_pin"]), plain(timing["timing_type"] or "combinational"),
+                   "" if when is None else plain(when))
             if key in groups:
                 raise CharacterisationError(f"{path}: {cell} has two timing groups of {key}")
             groups[key] = {table.group_name: table for table in timing.groups if table.group_name in DELAY_TABLES}
     return groups
 
 
-def _table(group, header, where):
+def table_arrays(group, header, where):
+    """Index and values of one Liberty table, in seconds and farads."""
     try:
         index_1 = [float(value) * header.time_scale for value in group.get_array("index_1")[0]]
         index_2 = [float(value) * header.capacitance_scale for value in group.get_array("index_2")[0]]
@@ -117,8 +115,8 @@ def compare_with_kit(own_path, kit_path, cell):
             own_group = own_groups.get(key, {}).get(name)
             if own_group is None:
                 raise CharacterisationError(f"{own_path}: {where} is missing, while the kit has it")
-            own_1, own_2, own_values = _table(own_group, own_header, f"{own_path}: {where}")
-            kit_1, kit_2, kit_values = _table(kit_group, kit_header, f"{kit_path}: {where}")
+            own_1, own_2, own_values = table_arrays(own_group, own_header, f"{own_path}: {where}")
+            kit_1, kit_2, kit_values = table_arrays(kit_group, kit_header, f"{kit_path}: {where}")
             for i, slew in enumerate(kit_1):
                 for j, load in enumerate(kit_2):
                     if not (own_1[0] <= slew <= own_1[-1] and own_2[0] <= load <= own_2[-1]):
