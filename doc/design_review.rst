@@ -9,21 +9,22 @@ current-source driver models and left four more (R12 to R15). The third round
 came from a reading of the plan and the specification, and its six cases (R16
 to R21) are the ones we ran for issue 7. The fourth round covered the plan's
 changes after those cases and left five findings (R22 to R26). This file holds
-those four rounds, 26 rows in all (R1 to R26), and every fix in them is in the
-plan. Rows R27 to R36 of the fifth and sixth rounds belong to a later issue
-about coupled nets and are not added here. Until they are, each stands on
-``signoff/pending`` as ``plan:review:R27`` to ``plan:review:R36``.
+all six rounds, 36 rows in all (R1 to R36), and every fix in them is in the
+plan. The fifth and sixth rounds (R27 to R36) covered wire RC from the field
+solution, the printed width and the wire temperature, and came in with
+issue 18, which built that part.
 
 Each row gives the failing case with its figures, its severity, the fix that
 the plan took, and the test or run that covers it. The figures of R16 to R21
 come from our issue 7 runs, and those of every other row from the design
-review's own runs. R1, R3, R5 and R10 have their tests. Every other row stands
+review's own runs. R1, R3, R5, R7, R10, R27 to R29, R31 and R33 to R36 have
+their tests. Every other row stands
 on ``signoff/pending`` under the key in its last column, so each signoff run
 prints it until its test is built.
 
 The later sections hold the six issue 7 cases and the reviews of the changes
-made for issues 9, 3 and 4 (rows D1 to D4, rows F1 to F11, and the cases of
-issue 4).
+made for issues 9, 3, 4 and 18 (rows D1 to D4, rows F1 to F11, the cases of
+issue 4, and rows V1 to V5).
 
 First round
 -----------
@@ -121,8 +122,14 @@ First round
      - Scale the pattern rules by the Magic rules' hrhc/nominal and
        lrlc/nominal ratios for sheet R, via R and each capacitance kind, and
        write one SPEF per corner.
-     - Test not built yet (the ss SPEF of a fixed net lies above tt by those
-       factors). Pending as ``plan:review:R7``.
+     - The plan later took resistance from the ITF and the specification
+       instead of the pattern rules (rows R27 to R36). ss and ff take the
+       specification's maximum and minimum sheet resistance with the
+       temperature term, and Magic's hrhc and lrlc ratios for vias and for
+       each capacitance kind. ``tests/test_nets_hand.py`` holds the ss and ff
+       totals of a Metal2 and a TopMetal2 net against tt by exactly those
+       factors, and ``tests/test_nets_corners.py`` the factors against the
+       Magic file and the specification.
    * - R8
      - sg13g2_dfrbp_1 at tt with RESET_B high. D swept from 0 to 1.2 V and
        back leaves Q fixed with CLK low or high, so the D pin has no transfer
@@ -396,6 +403,188 @@ to iovdd (3.3 V at tt, 3.6 V at ff), beyond twice the core vdd, so the span of
 a switching table is given in its stage's own supply. OpenSTA 3.1.0 read a
 negative INTERCONNECT minimum of -0.8 ns with no warning and used the min and
 max values apart, as the SDF split needs.
+
+Fifth round
+-----------
+
+The flow's OpenRCX rules and Magic's three styles were run on the same
+parallel wires, and a 2D field solution of the kit's ITF stack was computed
+beside them. The OpenRCX rules hold Metal2 to Metal5 coupling only at the
+minimum spacing (118 aF/um at 0.21 um, none from 0.42 um on, all of it moved
+into ground), and Magic's nominal rules give 1.85 times the field solution's
+coupling at the minimum spacing (228 against 123.6 aF/um). The plan therefore
+took wire capacitance from a field solution of the ITF stack and resistance
+from the ITF's sheet and via resistances. A reviewer who had no part in the
+change got the requirements and the whole plan, ran the field solver and
+short variants of it, and reported five faults. The figures are the
+reviewer's, at drawn width. Our own solver's values for the same cases are in
+``doc/results.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R27
+     - The cache key held one neighbour per side on the victim's layer. A
+       Metal3 aggressor at 0.42 um beside a Metal2 victim read the Metal2
+       entry (78.1 against 43.2 aF/um), and a second Metal2 neighbour at
+       0.62 um behind one at 0.21 um couples 14.2 aF/um, alone 58.0.
+     - high
+     - The victim is cut into spans, and each span's cross-section holds
+       every conductor beside it (layer, width and signed offset) in one
+       solve. An aggressor on another layer gives an offset.
+     - ``tests/test_nets_section.py::test_metal3_and_metal2_aggressors_at_one_offset_differ``,
+       ``test_shielded_second_neighbour_couples_less_than_alone`` and
+       ``test_drawn_width_figures_match_the_design_review_solution`` (43.2,
+       78.1 and 14.2 within 1%), and the three-aggressor case net in
+       ``tests/test_nets_cli.py::test_three_aggressor_spans_show_the_shielded_neighbour``
+       and ``tests/test_nets_spans.py``.
+   * - R28
+     - Grid lines from the ITF's thickness sums and the layer heights
+       differed by rounding, so the grid held cells of 1e-15 um. Metal3 at
+       0.2 um width and 0.21 um spacing moved its ground by 5.6% on halving
+       and its left and right coupling differed (124.61 against 124.39), and
+       TopMetal2 coupling came out 25.89 and 24.41 against 20.01 with the
+       lines snapped.
+     - medium
+     - Key grid lines are rounded to 1 nm before they are merged, and a
+       solution must be symmetric within 0.1%.
+     - ``tests/test_nets_section.py::test_every_layer_converges_and_is_symmetric``
+       (Metal1 to TopMetal2), and in ``tests/test_nets_field.py`` the
+       rounding of two heights that differ by rounding alone, the mirrored
+       grid, and the symmetry checks with unequal values.
+   * - R29
+     - The proof's closed forms could not see fringing or the domain edges.
+       A plate that fills the domain is a 1D case, and widening the domain
+       moved TopMetal2 ground at 2 um width and spacing by 7.5% while
+       halving the grid moved it 0.01%.
+     - medium
+     - An exact stripline case with fringing (conformal mapping), the
+       difference of two wide plates, and a domain-doubling check at 0.5%,
+       count-limited like the grid halving.
+     - ``tests/test_nets_field.py::test_stripline_matches_conformal_mapping``,
+       ``tests/test_nets_section.py::test_difference_of_two_wide_plates_is_the_layered_parallel_plate``,
+       and the refinement tests just inside and just past 0.5% and past
+       their count in ``tests/test_nets_field.py``.
+   * - R30
+     - A flow SPEF written with the OpenRCX rules has no coupling beyond the
+       minimum spacing. At 0.42 um it has no coupling and 169 aF/um to
+       ground, where the field solution puts 71.6 aF/um per side (87% of
+       the victim's capacitance) into coupling, so a crosstalk figure from
+       it is zero and a reset verdict passes.
+     - high
+     - A flow SPEF gives a crosstalk figure only with a geometry record of
+       the net, whose coupled spans take the field solution. Without one the
+       report gives no verdict, never a pass.
+     - Test not built yet (the SPEF reader comes with the next coupled-nets
+       issue). Pending as ``plan:review:R30``. ``ufxtalk net --compare``
+       prints the rule values beside ours.
+   * - R31
+     - The cross-section always had bare substrate below. A lone Metal1 wire
+       0.16 um wide has 79.7 aF/um to ground over substrate and 107.0 over
+       grounded poly, a lone Metal2 wire 71.2 and 116.0 over a grounded
+       Metal1 plane, and with two neighbours at 0.21 um its coupling falls
+       from 123.6 to 115.9.
+     - medium
+     - The record says what lies below (substrate by default, or a layer as
+       a grounded plane), it is part of the cache key, and the report names
+       it.
+     - ``tests/test_nets_section.py::test_a_metal1_plane_below_raises_ground_and_keys_the_cache``
+       and the 116.0 figure in
+       ``test_drawn_width_figures_match_the_design_review_solution``, the
+       case net ``tests/cases/nets/over_metal1_m2.toml`` in
+       ``tests/test_nets_cli.py``, and the plane checks of
+       ``tests/test_nets_record.py``.
+
+The reviewer also found that Magic's ground ratio between styles varies with
+spacing (1.095 to 1.151 in the high style), so one ground ratio per layer and
+width is off by up to about 3% at ss and ff. This is low and is kept, with the
+figure in ``doc/results.md``.
+
+Sixth round
+-----------
+
+A reading of the kit's SG13G2 Process Specification (section 2.13 and
+Attachment A) after the fifth round showed two facts that the plan ignored.
+Its sheet resistance is defined on the printed width, the drawn width plus a
+target line-width delta (-16 nm for Metal2), and wire resistance rises by
+3500 ppm/K on Metal2 about 300 K. A reviewer who had no part in the change got
+the requirements, the whole plan, the specification and the field solver, and
+reported five faults. The figures are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R32
+     - A flow SPEF read with its record still gave the net's resistance,
+       untouched by printed width or temperature. For 2 mm of Metal2 at
+       0.5 um the flow SPEF holds 880 ohm, where ours is 361.2 ohm at tt
+       (2.42 times) and 231.1 ohm at ff (3.8 times).
+     - high
+     - With a record, every resistance and capacitance comes from the
+       record, and the flow's values are printed beside.
+     - Test not built yet (the flow-style SPEF test of the next coupled-nets
+       issue). Pending as ``plan:review:R32``.
+   * - R33
+     - Nothing held the SPEF's resistance or the width mapping to an
+       independent figure, and ngspice and OpenSTA read the same SPEF. A
+       patch that adds the width delta instead of subtracting it gives
+       814.8 instead of 956.5 ohm and 132.6 instead of 115.6 aF/um, and no
+       check failed.
+     - medium
+     - The tt values of fixed nets are held to hand figures, and the flipped
+       sign is a planted fault of our own.
+     - ``tests/test_nets_hand.py`` (950.3, 361.2 and 11.75 ohm within 0.5%,
+       115.6 aF/um within 2%) on the nets of ``tests/cases/nets/hand/``,
+       and the ``width_delta_sign`` fault of ``signoff/ufxtalk.toml``
+       (``tests/faults/width_delta_sign.patch``), which those tests catch.
+   * - R34
+     - The temperature term was applied at ss and ff only. tt is 25 C, so
+       2 mm of Metal2 at 0.2 um is 950.3 ohm, not the 300 K value of
+       956.5 ohm.
+     - low
+     - The term applies at every corner (0.9935 at 25 C), and ss and ff are
+       held against tt by the ratio of the factors.
+     - ``tests/test_nets_hand.py::test_wire_resistance_matches_the_hand_figure``
+       and ``test_corner_resistance_is_sheet_times_temperature``, and the
+       temperature factors in ``tests/test_nets_corners.py``.
+   * - R35
+     - Magic's hrhc and lrlc styles hold TopMetal2 at 15 and 7 mohm/sq
+       where the specification gives 14.5 and 7.5, so ss was 3.4% high and
+       ff 6.7% low with the temperature term.
+     - low
+     - Corner sheet resistance comes from the specification's maximum and
+       minimum.
+     - ``tests/test_nets_hand.py::test_corner_resistance_is_sheet_times_temperature``
+       on TopMetal2, and ``tests/test_nets_spec.py``, which finds every
+       figure of ``src/ufxtalk/nets/process_spec.toml`` in the kit's PDF.
+   * - R36
+     - The plan's field figures were drawn-width values. At the printed width
+       the field gives 115.6, 69.0 and 36.0 aF/um at 0.21, 0.42 and 1.0 um,
+       not 123.6, 71.6 and 36.8.
+     - low
+     - The figures are labelled as drawn-width ones and the printed values
+       are given beside them.
+     - ``tests/test_nets_hand.py::test_metal2_coupling_at_minimum_spacing_matches_an_independent_field_solution``
+       takes 115.6 at the printed width, and ``doc/results.md`` gives both.
+
+The reviewer also noted that the ss corner keeps the target width delta,
+while the specification's minimum (-56 nm) with its maximum sheet resistance
+at 125 C would give 1922 ohm for 2 mm of Metal2 at 0.2 um against our
+1504 ohm. Our RC corners follow the kit's own corners and the
+specification's sheet-resistance limits, and a separate worst-width corner
+is left for the next release.
 
 Issue 7 cases
 -------------
@@ -703,3 +892,100 @@ not exist yet, nor time the CI run. Both are in ``doc/results.md``. The
 default arcs that take the slowest side state at each point came after the
 review, when the side states of sg13g2_mux2_1 A0 were found to cross over,
 and were not reviewed. The 50 kohm pull also came after the review.
+
+Coupled nets, part one
+----------------------
+
+Issue 18 built the wire RC of the fifth and sixth rounds: readers of the ITF
+stack, the tech LEF, Magic's extraction styles and the OpenRCX rules, the
+process specification figures, the RC corner factors, the field solver,
+geometry records, spans, the segmented network and ``ufxtalk net``. Several
+choices were left open by the plan: the capacitance corner factors, equal
+segments within each piece between cut points, a domain with no normal field
+at its sides and top that doubles its margins and its air, the refinement's
+measure of change, the grid grading and the cache key. A reviewer who had no
+part in the work got the issue, the plan's section on coupled nets, rows R27
+to R36 and the code, ran the command and the solver on cases of its own, and
+reported five faults, each with a failing case. It also found the resistance
+and specification figures, the field solution at minimum spacing (within
+0.2% of a solution on a wider domain and grids up to eight times finer),
+``runs = "against"``, receivers off a segment boundary, stacked wires, planes
+below and the cache key in order. Every fault is fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - V1
+     - A TopMetal2 victim 2 um wide between two neighbours at 10 um failed
+       with "moved 1.82% at the last of 5 domain doublings", and so did
+       TopMetal2 at 4 um (0.59%), TopMetal1 at 10 um (0.92%) and Metal5 at
+       20 um (1.06%). The entry that moved was the coupling between the two
+       neighbours across the victim (36.8, 21.5, 1.6, 3.8 and 1.8% over the
+       doublings), while the victim had settled.
+     - high
+     - The limit is nine doublings, and cells grow with their distance from
+       the conductors without a practical cap, so a wide domain costs few
+       cells. The 10 um TopMetal2 case settles after seven doublings (a
+       margin of 3.7 mm).
+     - ``tests/test_nets_section.py::test_wide_spacings_converge`` (the
+       other three cases) and ``test_wide_spacing_settles_to_a_wider_domain``
+       (the 10 um case against two more doublings, within 0.5%).
+   * - V2
+     - A TopMetal2 victim 2 um wide with one neighbour at 10 um gave 19.53 fF
+       of coupling at tt, 19.09 fF at ss and 19.16 fF at ff. Magic's
+       TopMetal2 sidewall fits have unlike offsets in the three styles
+       (1.893, 0.885 and 2.237 um), so their ratio crosses 1 at 7.7 um and
+       the high style gave less coupling than nominal.
+     - medium
+     - Coupling on one layer takes Magic's ratio at the layer's minimum
+       spacing in the ITF for every pair of that layer, and every factor
+       on the wrong side of 1 fails the run. TopMetal2 then takes 1.207 at
+       ss and 0.928 at ff, which stands above its other kinds (1.055 for
+       ground) and is Magic's own figure at the spacing that couples most.
+     - ``tests/test_nets_corners.py::test_every_factor_lies_on_its_side_of_one``
+       and ``test_a_factor_on_the_wrong_side_of_one_fails``.
+   * - V3
+     - A 2 mm Metal2 victim with an aggressor 1 um long gave 20,012 nodes,
+       and one 10 nm long gave 2,000,012 nodes in 957 MB, because one
+       segment bound, a tenth of the shortest wire, applied to every wire.
+     - medium
+     - Each wire takes its own bound (10 um or a tenth of its length), a
+       coupled piece the finest bound of its wires, and a network of more
+       than 100,000 nodes fails before it is built. The 1 um case now gives
+       the victim 210 segments and the aggressor 10.
+     - ``tests/test_nets_builder.py::test_short_stub_leaves_the_victim_at_ten_micrometres``,
+       ``test_stub_lead_and_tail_take_the_stub_bound``, ``test_node_limit``
+       (100,000 nodes build, 100,001 fail) and
+       ``test_node_limit_is_checked_before_any_solve``.
+   * - V4
+     - A driver pin sg13g2_a21oi_1 A1 (an input in the kit's LEF), a
+       receiver pin sg13g2_dfrbp_1 Q (an output) and a receiver pin
+       sg13g2_dfrbp_1 VDD (a power pin) were all accepted, and a network
+       was built.
+     - medium
+     - The LEF reader keeps each pin's DIRECTION and USE. A driver must be
+       an output, a receiver an input (INOUT allowed at both), and either
+       must be USE SIGNAL or CLOCK.
+     - ``tests/test_nets_record.py::test_kit_pin_directions`` (the three
+       pins of the case fail, sg13g2_IOPadIn p2c, sg13g2_ebufn_2 Z and
+       sg13g2_dfrbp_1 CLK pass) and the pin tests of
+       ``tests/test_nets_lef.py``.
+   * - V5
+     - ``below = "Activ"`` passed the record check and failed after the
+       field solve with a message that named neither the record nor its
+       field. A Metal1 victim over GatPoly with ``--compare`` ended the
+       whole command at the missing OpenRCX table, so our own values were
+       not printed either.
+     - low
+     - ``below`` must be the substrate, GatPoly or a metal layer, checked
+       when the record is read. A missing OpenRCX table is said in one line
+       and our values are printed.
+     - ``tests/test_nets_record.py::test_planes_the_extraction_lacks`` and
+       ``test_kit_planes``, and
+       ``tests/test_nets_cli.py::test_compare_without_a_rule_table_prints_our_values_and_one_line``.

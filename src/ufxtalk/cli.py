@@ -222,6 +222,44 @@ def function(arguments):
     return 0
 
 
+def net(arguments):
+    from .nets import report
+    from .nets.builder import build_network
+    from .nets.magic import magic_extract_path, read_magic_styles
+    from .nets.rcx import rcx_rules_path, read_rcx_rules
+    from .nets.record import kit_tech, read_record
+    from .nets.section import solve_section
+
+    kit = kitfacts.open_kit(arguments.kit)
+    stack, rules, pins = kit_tech(kit)
+    magic = read_magic_styles(magic_extract_path(kit))
+    records = [read_record(path, stack, rules, pins) for path in arguments.records]
+    rcx_path = rcx_rules_path(arguments.rules) if arguments.compare else None
+    rcx = read_rcx_rules(rcx_path) if rcx_path else None
+    corners = sorted(kitfacts.CORNERS) if arguments.corner == "all" else [arguments.corner]
+
+    changes = {}
+
+    def solve(stack, section):
+        print(f"field solution: {section.describe()}", file=sys.stderr)
+        result = solve_section(stack, section, cache=Path(arguments.out) / "nets" / "sections")
+        changes[section] = (result.grid_change, result.domain_change)
+        return result
+
+    for record in records:
+        for corner in corners:
+            network = build_network(record, corner, stack, magic, solve)
+            lines = [f"net {record.victim.name} of {record.path} at {corner}"]
+            lines += report.spans_lines(network, changes)
+            lines += report.totals_lines(network)
+            if arguments.compare:
+                lines += report.compare_lines(network, rcx, rcx_path)
+            if arguments.network:
+                lines += report.network_lines(network)
+            print("\n".join(lines) + "\n")
+    return 0
+
+
 def _keep_fuller_library(library, cells, reason):
     others = sorted(library_cells(library) - set(cells))
     if others:
@@ -312,6 +350,26 @@ def build_parser():
     step.add_argument("file", help="Liberty or ALF file")
     step.add_argument("--cell", help="print this cell only")
     step.set_defaults(handler=function)
+
+    step = commands.add_parser(
+        "net", help="build the coupled RC of geometry records and print its spans and totals",
+        description="Read each geometry record, solve the field of every cross-section along the victim in "
+                    "the kit's ITF stack, and print each span's capacitance per um, the totals of resistance, "
+                    "ground and coupling capacitance of every net, and with --network the segmented network.",
+        epilog="Each distinct cross-section is solved once and kept in OUT/nets/sections for later runs. "
+               "Resistance takes the printed width and the corner's temperature; ss and ff take the "
+               "specification's sheet resistance and Magic's high and low styles for vias and capacitance.")
+    step.add_argument("records", nargs="+", metavar="RECORD", help="geometry record (TOML)")
+    step.add_argument("--corner", default="tt", choices=sorted(kitfacts.CORNERS) + ["all"],
+                      help="RC corner (default: tt)")
+    step.add_argument("--compare", action="store_true",
+                      help="print the flow's OpenRCX rule values of the victim's layer beside ours")
+    step.add_argument("--rules", metavar="FILE",
+                      help="OpenRCX rules file for --compare (default: the flow's rcx_patterns.rules)")
+    step.add_argument("--network", action="store_true", help="print every resistor, capacitor and pin")
+    step.add_argument("--kit", default=kitfacts.KIT_NAME, help=argparse.SUPPRESS)
+    step.add_argument("--out", default="build", help="folder for the solution cache (default: build)")
+    step.set_defaults(handler=net)
     return parser
 
 

@@ -34,3 +34,7 @@ class RefinementError(CharacterisationError):
     def __init__(self, message, worst):
         super().__init__(message)
         self.worst = worst      # Worst(error, fraction, point, quantity)
+
+
+class NetError(UfxtalkError, ValueError):
+    pass

@@ -1,0 +1,3 @@
+# réseau sans nom
+[victim]
+name = "victim"

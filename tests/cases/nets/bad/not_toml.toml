@@ -1,0 +1,3 @@
+[victim]
+name = "victim"
+layer = Metal2

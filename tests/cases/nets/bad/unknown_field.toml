@@ -1,0 +1,8 @@
+[victim]
+name = "victim"
+layer = "Metal2"
+width = 0.2
+length = 1000.0
+thickness = 0.49
+driver = { cell = "sg13g2_buf_8", pin = "X", vias = ["Via1"] }
+receivers = [ { cell = "sg13g2_a21oi_1", pin = "B1", position = 1000.0, vias = ["Via1"] } ]

@@ -1,0 +1,3 @@
+MACRO inverter
+  PIN A
+  END A

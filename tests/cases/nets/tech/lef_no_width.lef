@@ -1,0 +1,4 @@
+LAYER MetalA
+  TYPE ROUTING ;
+  SPACING 0.4 ;
+END MetalA

@@ -1,0 +1,6 @@
+MACRO inverter
+  PIN A
+    PORT
+      LAYER Metal1 ;
+    END
+END inverter

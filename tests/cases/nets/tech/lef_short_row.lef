@@ -1,0 +1,8 @@
+LAYER MetalA
+  TYPE ROUTING ;
+  WIDTH 0.3 ;
+  SPACINGTABLE
+  PARALLELRUNLENGTH 0.0 1.0 10.0
+  WIDTH 0.0   0.3 0.3 0.3
+  WIDTH 0.5   0.3 0.4 ;
+END MetalA

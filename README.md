@@ -2,7 +2,7 @@
 
 ufxtalk is a crosstalk delay and glitch calculator for the core-side nets of IO macros on IHP sg13g2 (sg13g2_io and the stdcells). It characterises its driver and receiver models in ngspice on the kit's own transistor netlists, writes them as Liberty that OpenSTA and Yosys read, and holds every figure to ngspice and to the kit's tables.
 
-This release characterises NLDM timing and pin capacitances of the five drivers (sg13g2_IOPadIn p2c, sg13g2_buf_8, sg13g2_a21oi_1, sg13g2_mux2_1 and sg13g2_ebufn_2 with its three-state arcs) at the tt, ss and ff corners, and reads cell functions from Liberty and ALF into pin roles, arcs with every side state, and holding states. The rest of the plan stands, a row per part, in `signoff/pending`.
+This release characterises NLDM timing and pin capacitances of the five drivers (sg13g2_IOPadIn p2c, sg13g2_buf_8, sg13g2_a21oi_1, sg13g2_mux2_1 and sg13g2_ebufn_2 with its three-state arcs) at the tt, ss and ff corners, reads cell functions from Liberty and ALF into pin roles, arcs with every side state, and holding states, and builds the coupled RC of a net from its geometry record with wire capacitance from its own field solution of the kit's ITF stack. The rest of the plan stands, a row per part, in `signoff/pending`.
 
 ## Set-up
 
@@ -37,6 +37,9 @@ A corner runs about 18,000 transients. The fresh ff run took 887 s on seven work
 | ngspice 45 | every measurement |
 | OpenSTA (`sta`) and Yosys | reading the written Liberty |
 | `signoff` | the project's sign-off |
+| scipy | the sparse LU solver of the field solution |
+| `pdftotext` (poppler-utils, installed by `.ci/run`) | a test that finds our figures of the kit's process specification in its PDF |
+| the flow's `rcx_patterns.rules` under `$FLOW_HOME/platforms/ihp-sg13g2` | OpenRCX rule values printed by `ufxtalk net --compare`, nothing else |
 
 The sign-off is `signoff run signoff/ufxtalk.toml`, run from the project's root after the main job. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every open item stands in `signoff/pending`, which holds the parts of the plan not built yet. signoff re-simulates the committed libraries at every corner, holds the CI sample to them (its rebuilt check) and runs our playback of the three-state disable arcs, which it does not simulate itself (`ufxtalk playback`).
 
@@ -52,9 +55,10 @@ The sign-off is `signoff run signoff/ufxtalk.toml`, run from the project's root 
 | `src/ufxtalk/decks/` | ngspice bench template and the analysis blocks of each deck kind |
 | `src/ufxtalk/characterise/` | runner with watchdog and reuse, deck fields, edge windows, grid refinement, NLDM and three-state arcs, pin capacitance, the driver table and cell loop, the CI sample, the disable playback and progress |
 | `src/ufxtalk/liberty/` | Liberty as a tree of groups and attributes, and the library writer |
+| `src/ufxtalk/nets/` | readers of the ITF stack, the tech LEF, Magic's extraction styles, the OpenRCX rules and our table of process specification figures; the RC corner factors; the field solver and its cache; geometry records, spans, the segmented network and the `net` report |
 | `src/ufxtalk/proof/` | the comparison of our tables with the kit's where signoff compares none |
 | `libraries/` | the committed libraries, stdcell and IO at tt, ss and ff, each naming the command that wrote it |
-| `tests/cases/` | inputs that we wrote: hand circuits, a quick deck, the CI sample, and the function-reader cases in Liberty and ALF |
+| `tests/cases/` | inputs that we wrote: hand circuits, a quick deck, the CI sample, the function-reader cases in Liberty and ALF, and the net geometry records (`nets/`) |
 | `tests/fixtures/` | files copied from elsewhere by `tests/fixtures/copy.sh` (the ALF test library) |
 | `tests/faults/` | planted bugs for signoff's faults check, each a patch that says so in its first lines |
 | `signoff/` | signoff configuration, its limits file and the pending list |
@@ -80,6 +84,8 @@ The sign-off is `signoff run signoff/ufxtalk.toml`, run from the project's root 
 | sg13g2_IOPadIn netlist | generated at build time from the kit's `sg13g2_io.spi` (`src/ufxtalk/netlists.py`): `.global sub!` tied to 0 V, and the pad and secondary protection diodes call renamed copies of `dantenna` and `dpantenna` whose models lack `tt` | With the kit's diode cards ngspice 45 aborted ("timestep too small") 15 of 16 tt pad edges at 48 and 240 fF. The one case where both ran (0.6 ns rising into 1.3 pF) differs by 0.011 ps, and up to the kit runs' abort the delays agree within 0.34 ps (0.075%). A model override after the kit's `.lib` lines is ignored by ngspice, so signoff gets this netlist through its `[[cell]] netlist` key. |
 | sg13g2_IOPadIn load axis | up to 1.3 pF, past the kit's 0.24 pF | The longest supported route. signoff's reference check compares no IOPadIn table with the kit's, for want of a shipped table of the same range, so `tests/test_kit_tables.py` compares them at the kit's own index points and holds the median error to the specification's 25%. It is 6.16% (tt), 5.14% (ss) and 6.52% (ff). The rise delay alone is further off (67.7% at tt), because the kit's hardly moves with the pad slew while ours turns negative at slow ramps. |
 | sg13g2_IOPadIn pad capacitance | 0.111 pF at tt, against the kit's 0.221 pF | Charge over swing on the generated netlist, where signoff's own run gives the same (111.4 fF). We have not found what the kit's figure holds beyond the pad diodes. |
+| wire capacitance | our own field solution of the ITF stack at the printed width | The flow's OpenRCX rules hold Metal2 to Metal5 coupling only at the minimum spacing (117.6 aF/um at 0.21 um, none from 0.42 um on, all of it moved into ground), and Magic's nominal sidewall rule is about twice the field solution at 0.21 um (231.5 against 123.5 aF/um at drawn width). Either would misstate crosstalk, so neither is used for capacitance (doc/results.md). |
+| wire resistance | ITF sheet resistance over the printed width, with the specification's temperature term at every corner | The specification defines sheet resistance on the printed width. The flow's OpenRCX rules give one width per layer, and Magic rounds TopMetal2's corner sheet resistance (15 and 7 against 14.5 and 7.5 mohm/sq). Vias keep their process corner at every temperature, for want of a coefficient in the specification. |
 | three_state_disable transitions | the slew of Z under the 50 kohm pull resistor | A disabled output drives nothing, but OpenSTA warns on a disable arc without transition tables. |
 | three_state_enable history | Z floats at the operating point and is held for 2 ns before the switch opens | A stack node of sg13g2_ebufn_2 between two off transistors keeps the level it had while Z floated and leaks away slowly, so the enable delay grows with the hold. At tt, 1.107 ns TE_B slew and 9.08 fF, Z rises after 130.8 ps following a 0.1 ns hold, 136.7 ps after 2 ns, 137.7 ps after 4 ns and 144.3 ps with Z held through the operating point (`doc/probes/issue4/enable_hold.sp`). signoff's own enable runs start from a floating operating point and hold Z for about 1.5 ns (136.1 ps at that point), so a table of the fully held case missed them by 5.1%. A bus held at the opposite rail for much longer enables later than the written tables. `tests/test_enable_history.py` runs the enable deck with Z held through the operating point at that point and lists the miss on `signoff/pending`: Z rises after 144.3 ps against the table's 135.4 ps (+6.5%, 1.23 of the arc bound), while Z falling and both transitions stay within the bound. |
 
@@ -102,6 +108,23 @@ The sign-off is `signoff run signoff/ufxtalk.toml`, run from the project's root 
 - A file must be text. A control byte other than tab, newline, carriage return or form feed fails the file with its offset, as does a GDS stream that was given a `.lib` name. A byte that is not UTF-8 is accepted inside a `/* */` or `//` comment, because vendor files carry latin-1 copyright signs there, and outside a comment it fails the file with its line and offset. A leading UTF-8 byte-order mark is read past, and a file of nothing but whitespace is reported as empty.
 - A cell with a construct outside what the readers handle is refused by name, with the file, line and construct, and asking for it is an error. The Liberty reader refuses statetable groups (the clock gates sky130_fd_sc_hd dlclkp and sdlclkp among them), bus and bundle groups, inout pins, and a clocked_on, enable, clear, preset or three_state that is not a single pin. In the ff and latch groups it refuses clocked_on_also and enable_also, and reads past attributes that leave the function alone, such as power_down_function. A next_state that is no 2:1 mux of pins refuses the cell when the file marks scan pins, and the message lists the marks and the inputs that next_state reads. sky130's sedfxtp and sedfxbp are refused this way, because their data enable makes a mux of three inputs. The ALF reader refuses everything outside its subset, such as master_clock, slave_clock, double_edge and `~>`.
 - The ALF test library (the "Opensource ALF test file") reached us without line breaks, so by ALF's rules all of it after the first `//` is comment. `tests/fixtures/copy.sh` keeps that copy and writes a second one with the line breaks after its comments put back, and the reader reports the first copy as a file that is all comment.
+
+## Coupled nets
+
+`ufxtalk net RECORD... [--corner tt|ss|ff|all] [--compare] [--network]` reads each geometry record, solves the field of every cross-section along the victim and prints each span's capacitance per um, the totals of resistance, ground and coupling capacitance of every net, and with `--network` every resistor, capacitor and pin of the segmented network. With `--compare` it prints the flow's OpenRCX rule values of the victim's layer beside ours (`--rules FILE` names another rules file), and says in one line where there is none.
+
+A record (TOML, our cases in `tests/cases/nets/`) gives the victim's layer, drawn width, length, driver pin, receiver pins at their positions and what lies below (`substrate`, or a layer taken as a grounded plane), and one to three aggressors. Each aggressor gives its layer and width, its place beside the victim (`offset` edge to edge and signed, + to the right; `spacing` with `side` on the victim's layer; or `stacked` on another layer, centred over or under the victim), the `span` it runs along the victim, its own `length`, an optional `lead` from its driver to the span, `runs` along or against the victim, and its driver and receiver. A pin may name its `instance` (the cell name by default, so two pins of one cell on a net need one each) and the `vias` between it and the wire, with their `cuts`.
+
+- The record is checked against the kit before anything is solved. A width or spacing below the tech LEF's minimum (on drawn values, the spacing from its table for the two widths and their parallel run), a span outside a wire, two wires that overlap, a layer that the ITF lacks, a cell or pin that neither LEF holds, a driver pin that is no output or a receiver pin that is no input (or a pin whose USE is neither SIGNAL nor CLOCK), a `below` other than the substrate, GatPoly or a metal layer, a broken via chain, and a missing, unknown or mistyped field each fail in one line that names the file and the field.
+- The victim is cut into spans where the set of wires beside it changes, and each span's cross-section holds all of them in one solve, so a second neighbour behind the first is shielded by it.
+- Each wire is placed at its printed width, the drawn width plus the target line-width delta of the kit's SG13G2 Process Specification (section 2.13), with each gap widened to match. Every dielectric of the ITF stack is kept, a conductor sits on the dielectric listed below it and is embedded in those above, and the substrate, or the plane named below, is ground.
+- The field solution is a five-point finite-volume solution of Laplace's equation on a graded rectilinear grid, factored once by scipy's sparse LU and solved for each conductor, which gives the Maxwell capacitance matrix per um. Key grid lines are rounded to 1 nm before they are merged. The domain's sides and top carry no normal field. The domain (side margins and the air above) is doubled, and then the grid halved, until neither moves any ground or coupling capacitance by more than 0.5% of its own value (or of 1% of its wire's total, for a coupling smaller than that), within nine doublings and two halvings. The solution must be symmetric within 0.1%, and left equal to right where the cross-section is mirrored. Each distinct cross-section is solved once and kept in `build/nets/sections/`, under a key that holds every wire's layer, drawn width and centre, what lies below, and the problem as solved.
+- Resistance is the ITF sheet resistance times the length over the printed width, times 1 + TC1 (T - 300 K) at the corner's temperature (tt included), with TC1 from the specification. ss and ff take the specification's maximum and minimum sheet resistance. Via resistance is the ITF's per cut, and ss and ff scale it by Magic's hrhc and lrlc contact ratios.
+- At ss and ff, coupling on one layer scales by the ratio of Magic's sidewall rules at the layer's minimum spacing (Magic's TopMetal2 fits cross beyond 7.7 um, so a ratio at the pair's own spacing could fall below 1 at ss), coupling between layers by the ratio of Magic's overlap rules, and ground by the ratio of Magic's lone-wire ground (area and two perimeters, or overlap and side overlap over a plane) at the wire's drawn width. Every ratio is read from the kit's Magic tech file, and one on the wrong side of 1 fails the run.
+- Each wire is cut at span ends and receiver positions, and each piece into equal segments of at most 10 um and at most a tenth of that wire. A piece of the victim beside aggressors takes the finest bound of those wires, so coupled segments of the victim and an aggressor pair up one to one. Ground and coupling capacitance of each segment is split over its two nodes. A network of more than 100,000 nodes fails before it is built.
+- The specification's figures that we use are kept once in `src/ufxtalk/nets/process_spec.toml`, cited by title and section, and `tests/test_nets_spec.py` finds each of them in the kit's PDF.
+
+The figures of the field solution against exact cases, against the design review's own solver and against the extraction rules are in doc/results.md.
 
 ## Runs
 

@@ -1,5 +1,79 @@
 # Results
 
+## Coupled nets: wire RC from the field solution
+
+Wire capacitance comes from our own 2D field solution of each cross-section in the kit's ITF stack, and resistance from the ITF sheet resistance at the printed width with each corner's temperature. The figures below come from `.venv/bin/python doc/probes/issue18/per_um.py`, which writes `doc/probes/issue18/per_um.md`, and from the tests named with them, all run on this machine on 2026-12-20.
+
+### Solver against exact cases
+
+| case | exact | field solution | error | test |
+|---|---|---|---|---|
+| zero-thickness strip 1 um wide, centred between ground planes 2 um apart, air | 33.213 aF/um | 33.254 | +0.12% | `tests/test_nets_field.py` |
+| strip 0.2 um wide, planes 1 um apart, permittivity 4.1 | 89.369 aF/um | 89.714 | +0.39% | `tests/test_nets_field.py` |
+| 300 um less 200 um Metal2 plate over the substrate, per um of width | 16.609 aF/um2 | 16.609 | below 0.01% | `tests/test_nets_section.py` |
+
+The exact values are the conformal-mapping result for the strip and the layered parallel-plate formula for the plates. Each solution halves its grid and doubles its domain until neither moves any ground or coupling capacitance by more than 0.5%. On every layer from Metal1 to TopMetal2, a wire between two neighbours at minimum width and spacing converged within one halving and three to five doublings, and its left and right coupling agreed within 0.1% (`tests/test_nets_section.py`). Wide spacings need more doublings, because the coupling between the two neighbours across the victim reaches far: TopMetal2 at 2 um width and 10 um spacing took seven (a margin of 3.7 mm), and its victim moved by less than 0.5% with two doublings more. The limit is nine doublings and two halvings.
+
+### Against the design review's own field solution
+
+The design review solved some cross-sections with a field solver of its own, at drawn width. Ours agrees within 0.4% at every one of them, and four are held to 1% by `tests/test_nets_section.py`.
+
+| case (drawn widths and edge spacings in um) | figure | ours, printed width | ours, drawn width | design review, drawn (printed) |
+|---|---|---|---|---|
+| Metal2 0.2 between two at 0.21 | coupling per side | 115.5 | 123.5 | 123.6 (115.6) |
+| Metal2 0.2 between two at 0.42 | coupling per side | 68.9 | 71.6 | 71.6 (69.0) |
+| Metal2 0.2 between two at 1.0 | coupling per side | 35.9 | 36.8 | 36.8 (36.0) |
+| Metal2 0.2 with a Metal3 0.2 at 0.42 | coupling | 42.1 | 43.1 | 43.2 |
+| Metal2 0.2 with a Metal2 0.2 at 0.42 | coupling | 75.2 | 78.0 | 78.1 |
+| Metal2 0.2, a neighbour at 0.21 and a second at 0.62 | coupling to the second | 14.1 | 14.2 | 14.2 |
+| Metal2 0.2 with one at 0.62 alone | coupling | 56.3 | 57.9 | 58.0 |
+| lone Metal2 0.2 | ground | 70.7 | 71.3 | 71.2 |
+| lone Metal2 0.2 over a Metal1 plane | ground | 114.4 | 115.9 | 116.0 |
+| lone Metal1 0.16 | ground | 78.4 | 79.8 | 79.7 |
+| lone Metal1 0.16 over a GatPoly plane | ground | 104.3 | 106.8 | 107.0 |
+
+All values are in aF/um.
+
+### Case nets against the extraction rules
+
+The case nets hold five distinct kinds of cross-section. At the minimum spacing of 0.21 um the flow's OpenRCX rules are close to the field solution (117.6 against 115.5 aF/um per side), but beyond it they hold no coupling at all and move it into ground, while Magic's nominal sidewall rule is about twice the field solution.
+
+| cross-section (Metal2, 0.2 um) | figure | field, printed | field, drawn | OpenRCX rule | Magic nominal rule |
+|---|---|---|---|---|---|
+| two neighbours at 0.21, over substrate | coupling per side | 115.5 | 123.5 | 117.6 | 231.5 |
+| | victim ground | 17.6 | 17.5 | 32.5 (both sides' fringe) | 73.2 (lone wire) |
+| two neighbours at 0.21, over a Metal1 plane | coupling per side | 108.0 | 115.9 | 117.1 | 231.5 |
+| | victim ground | 38.9 | 39.0 | | 112.5 (lone wire) |
+| a Metal2 at 0.42 and a Metal3 at 0.42 | Metal2 coupling | 69.4 | 72.1 | 0 | 105.9 |
+| | Metal3 coupling | 34.1 | 34.8 | none | |
+| a Metal2 at 0.62, shielded by one at 0.21 | coupling to the second | 9.6 | 9.6 | 0 | 69.8 |
+| a Metal2 at 0.62 alone on its side | coupling | 48.8 | 50.3 | 0 | 69.8 |
+
+The OpenRCX rules are the flow's `rcx_patterns.rules`, read per side and linearly between DIST rows. Magic's figures are its nominal style's rules for one edge (sidewall value over the spacing plus its offset, and area plus two perimeters for a lone wire), without the shielding that Magic's extraction applies. Every row of every span, with the ss and ff factors, is in `doc/probes/issue18/per_um.md`.
+
+### Corner factors
+
+Resistance at ss and ff takes the specification's maximum and minimum sheet resistance and the corner's temperature, and tt takes the ITF's sheet resistance at 25 C. Capacitance takes the ratio of Magic's high (hrhc) and low (lrlc) styles to its nominal one. Vias take Magic's contact ratios and keep their process corner, because the specification gives no via temperature coefficient.
+
+| figure | ss / tt | ff / tt |
+|---|---|---|
+| Metal2 to Metal5 wire resistance (103 and 73 against 88 mohm/sq, 125 C and -40 C against 25 C) | 1.5828 | 0.6396 |
+| TopMetal2 wire resistance (14.5 and 7.5 against 11 mohm/sq) | 1.8226 | 0.5122 |
+| Metal1 coupling (at 0.18 um) | 1.1018 | 0.8984 |
+| Metal2 coupling (at 0.21 um) | 1.0994 | 0.8992 |
+| Metal3, Metal4, Metal5 coupling (at 0.21 um) | 1.1012, 1.0999, 1.1041 | 0.9006, 0.9000, 0.9032 |
+| TopMetal1 coupling (at 1.5 um) | 1.0838 | 0.8981 |
+| TopMetal2 coupling (at 2 um) | 1.2074 | 0.9278 |
+| Metal2 to Metal3 coupling | 1.1000 | 0.9000 |
+| Metal2 ground, 0.2 um over substrate | 1.0923 | 0.9065 |
+| Metal2 ground, 0.2 um over a Metal1 plane | 1.0999 | 0.9001 |
+| TopMetal2 ground, 2 um over substrate | 1.0552 | 0.9436 |
+| Via1 resistance | 2.222 | 0.556 |
+
+Coupling on one layer takes the ratio of Magic's sidewall rules at that layer's minimum spacing in the ITF, for every pair on the layer. Magic's TopMetal2 fits of the three styles have unlike offsets (1.893, 0.885 and 2.237 um), so their ratio falls from 1.207 at 2 um to 0.978 at 10 um, and a ratio taken at the pair's own spacing would give less coupling at ss than at tt beyond 7.7 um (the design review of issue 18, row V2). At the minimum spacing every layer's high style lies above 1 and its low style below, and a factor on the wrong side of 1 fails the run. TopMetal2's 1.207 stands well above its other kinds (1.055 for ground, 1.100 for overlap), which we take as Magic's own figure at the spacing that couples most.
+
+One ground factor per layer and width is kept, although Magic's ground ratio between styles varies with spacing (1.095 to 1.151 in the high style, by the design review), so ss and ff ground may be off by up to about 3%. `tests/test_nets_hand.py` holds the ss and ff totals of a Metal2 and a TopMetal2 net against tt by exactly these factors, and the tt resistance of 2 mm of Metal2 at 0.2 and 0.5 um and of TopMetal2 at 2 um to 950.3, 361.2 and 11.75 ohm.
+
 ## Five drivers at tt, ss and ff
 
 The committed libraries hold sg13g2_IOPadIn (in `ufxtalk_io_CORNER.lib`) and sg13g2_buf_8, sg13g2_a21oi_1, sg13g2_mux2_1 and sg13g2_ebufn_2 (in `ufxtalk_stdcell_CORNER.lib`) at tt, ss and ff. Each was written by `ufxtalk characterise --corner CORNER --jobs 7` on this machine's eight cores, and its summary is `build/characterise/CORNER/summary.json` of that run. The tt and ss runs reused the decks of earlier runs of the same deck text, so only the ff run gives a time. No cell, arc or corner was left out.
