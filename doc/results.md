@@ -74,6 +74,10 @@ Coupling on one layer takes the ratio of Magic's sidewall rules at that layer's 
 
 One ground factor per layer and width is kept, although Magic's ground ratio between styles varies with spacing (1.095 to 1.151 in the high style, by the design review), so ss and ff ground may be off by up to about 3%. `tests/test_nets_hand.py` holds the ss and ff totals of a Metal2 and a TopMetal2 net against tt by exactly these factors, and the tt resistance of 2 mm of Metal2 at 0.2 and 0.5 um and of TopMetal2 at 2 um to 950.3, 361.2 and 11.75 ohm.
 
+### CI time
+
+The coupled-net tests (`tests/test_nets_*.py`, 364 tests, every field solution from an empty cache) took 46 s on two cores (`taskset -c 0,1`) in a fresh clone of commit 3f60f0c, against the plan's minute for field solutions. `bash .ci/run` in that clone with an empty HOME, on all eight cores, ended in `SIGNOFF PASS` after 3 min 34 s, with 948 tests in 107 s.
+
 ## Five drivers at tt, ss and ff
 
 The committed libraries hold sg13g2_IOPadIn (in `ufxtalk_io_CORNER.lib`) and sg13g2_buf_8, sg13g2_a21oi_1, sg13g2_mux2_1 and sg13g2_ebufn_2 (in `ufxtalk_stdcell_CORNER.lib`) at tt, ss and ff. Each was written by `ufxtalk characterise --corner CORNER --jobs 7` on this machine's eight cores, and its summary is `build/characterise/CORNER/summary.json` of that run. The tt and ss runs reused the decks of earlier runs of the same deck text, so only the ff run gives a time. No cell, arc or corner was left out.
