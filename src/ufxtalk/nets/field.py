@@ -180,9 +180,6 @@ def solve(problem, grading, multiplier=1):
     permittivity = np.empty(nz - 1)
     for slab in problem.slabs:
         permittivity[(centres >= slab.bottom) & (centres < slab.top)] = slab.permittivity
-    below_top = centres >= problem.slabs[-1].top
-    if below_top.any():
-        raise NetError("grid cell above the top dielectric")
 
     # node (i, j) is i * nz + j; each cell's permittivity is its slab's
     index = np.arange(nx * nz).reshape(nx, nz)
