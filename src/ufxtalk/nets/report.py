@@ -1,14 +1,9 @@
+from ..function.report import table
 from .record import edge_spacing
 
 
 def _table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    lines = []
-    for row in [header] + rows:
-        cells = [str(cell).ljust(width) if number == 0 else str(cell).rjust(width)
-                 for number, (cell, width) in enumerate(zip(row, widths))]
-        lines.append("  " + "  ".join(cells).rstrip())
-    return lines
+    return ["  " + line for line in table(tuple(header), rows)]
 
 
 def _pair(pair):
