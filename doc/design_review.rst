@@ -1,30 +1,30 @@
 Design review
 =============
 
-The architecture plan went through six rounds of design review. The first
+The architecture plan went through seven rounds of design review. The first
 came before any design work. It looked for failures in ordinary operation, in
 limits and mode changes, and in the budgets, and left eleven findings (R1 to
 R11). The second round covered the move from a Thevenin driver to
 current-source driver models and left four more (R12 to R15). The third round
 came from a reading of the plan and the specification, and its six cases (R16
 to R21) are the ones we ran for issue 7. The fourth round covered the plan's
-changes after those cases and left five findings (R22 to R26). This file holds
-all six rounds, 36 rows in all (R1 to R36), and every fix in them is in the
-plan. The fifth and sixth rounds (R27 to R36) covered wire RC from the field
-solution, the printed width and the wire temperature, and came in with
-issue 18, which built that part.
+changes after those cases and left five findings (R22 to R26). The fifth and
+sixth rounds (R27 to R36) covered wire RC from the field solution, the printed
+width and the wire temperature, and came in with issue 18, which built that
+part. The seventh (R37 to R41) covered a draft of the network solver and came
+in with issue 24. This file holds all seven rounds, 41 rows in all (R1 to
+R41), and every fix in them is in the plan.
 
 Each row gives the failing case with its figures, its severity, the fix that
 the plan took, and the test or run that covers it. The figures of R16 to R21
 come from our issue 7 runs, and those of every other row from the design
-review's own runs. R1, R3, R5, R7, R10 and R27 to R36 have
-their tests. Every other row stands
-on ``signoff/pending`` under the key in its last column, so each signoff run
-prints it until its test is built.
+review's own runs. R1, R3, R5, R7, R10, R27 to R36 and R40 have their tests.
+Every other row stands on ``signoff/pending`` under the key in its last
+column, so each signoff run prints it until its test is built.
 
 The later sections hold the six issue 7 cases and the reviews of the changes
-made for issues 9, 3, 4, 18 and 19 (rows D1 to D4, rows F1 to F11, the cases
-of issue 4, rows V1 to V5 and rows W1 to W9).
+made for issues 9, 3, 4, 18, 19 and 24 (rows D1 to D4, rows F1 to F11, the
+cases of issue 4, rows V1 to V5, rows W1 to W9 and rows X1 to X11).
 
 First round
 -----------
@@ -128,7 +128,7 @@ First round
        temperature term, and Magic's hrhc and lrlc ratios for vias and for
        each capacitance kind. ``tests/test_nets_hand.py`` holds the ss and ff
        totals of a Metal2 and a TopMetal2 net against tt by exactly those
-       factors, and ``tests/test_nets_corners.py`` the factors against the
+       factors, and ``tests/test_tech_corners.py`` the factors against the
        Magic file and the specification.
    * - R8
      - sg13g2_dfrbp_1 at tt with RESET_B high. D swept from 0 to 1.2 V and
@@ -566,7 +566,7 @@ reported five faults. The figures are the reviewer's.
        held against tt by the ratio of the factors.
      - ``tests/test_nets_hand.py::test_wire_resistance_matches_the_hand_figure``
        and ``test_corner_resistance_is_sheet_times_temperature``, and the
-       temperature factors in ``tests/test_nets_corners.py``.
+       temperature factors in ``tests/test_tech_corners.py``.
    * - R35
      - Magic's hrhc and lrlc styles hold TopMetal2 at 15 and 7 mohm/sq
        where the specification gives 14.5 and 7.5, so ss was 3.4% high and
@@ -575,8 +575,8 @@ reported five faults. The figures are the reviewer's.
      - Corner sheet resistance comes from the specification's maximum and
        minimum.
      - ``tests/test_nets_hand.py::test_corner_resistance_is_sheet_times_temperature``
-       on TopMetal2, and ``tests/test_nets_spec.py``, which finds every
-       figure of ``src/ufxtalk/nets/process_spec.toml`` in the kit's PDF.
+       on TopMetal2, and ``tests/test_tech_spec.py``, which finds every
+       figure of ``src/ufxtalk/tech/process_spec.toml`` in the kit's PDF.
    * - R36
      - The plan's field figures were drawn-width values. At the printed width
        the field gives 115.6, 69.0 and 36.0 aF/um at 0.21, 0.42 and 1.0 um,
@@ -593,6 +593,90 @@ at 125 C would give 1922 ohm for 2 mm of Metal2 at 0.2 um against our
 1504 ohm. Our RC corners follow the kit's own corners and the
 specification's sheet-resistance limits, and a separate worst-width corner
 is left for the next release.
+
+Seventh round
+-------------
+
+A draft of the network-solver issue went to a reviewer who had no part in
+it, with the requirements, the plan and transistor-level ngspice runs of two
+case nets at tt from their committed SPEF. Five faults came back. The figures
+are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R37
+     - The delta was taken against a network base with the aggressors quiet,
+       but added to a Ceff base with the coupling grounded. On buf8_m2_1mm
+       at tt with 100 ps ramps, OpenSTA's grounded arrival at B1 is
+       198.5 ps rising and the direct run with quiet aggressors 165.5 ps,
+       so the min sum is 198.5 - 193 = 5.5 ps against -27.5 ps at
+       transistor level, 33 ps optimistic for hold.
+     - high
+     - The network base and the direct reference's base are taken with
+       every coupling grounded. Reports and SDF carry the network base plus
+       the delta, and the Ceff base is held to OpenSTA and printed beside.
+     - ``plan:review:R37`` until the direct-reference bench holds the
+       grounded base against a direct run.
+   * - R38
+     - The accuracy shares were percentages of the delay, while a delta is
+       judged by its own size. A +70 ps delta on a 235.5 ps delay has a
+       bound of 3.5 ps, but the shares allowed 14.0 ps of delta error. The
+       IOPadIn falling probe missed by 21 ps where the smallest delta of
+       its case net allows 9.4 ps.
+     - high
+     - Every share is a fraction of the judged figure's own bound, and a
+       driver model is accepted on its delta error too.
+     - ``plan:review:R38`` until the bench prints the delay and delta
+       ratios apart.
+   * - R39
+     - Halving the time step per batch cannot converge next to a change in
+       crossing count. A 200 mV dip on a victim rising at 1 mV/ps gives a
+       last crossing of 199.3 ps at one alignment and none two ps later,
+       and a 0.1 mV change moves that jump by 0.1 ps, so a point near it
+       moves about 200 ps between any two steps. Halving every batch also
+       costs three times the 1 s search budget.
+     - medium
+     - The step is chosen once per net and corner on the receiver
+       waveforms (1 mV), and crossing times are compared only where both
+       steps count the same crossings.
+     - ``plan:review:R39`` until the network solver's step test.
+   * - R40
+     - A repair asked for a default transition within the bound at every
+       point, which no continuous table can give at a side-state crossover.
+       sg13g2_mux2_1 A0 fall at ff, 2.1429 ns and 9.63 fF: the transitions
+       are 83.57 and 72.04 ps across a line where the delays differ by
+       0.57 ps, so one side needs at least 79.39 ps and the other at most
+       75.64 ps.
+     - medium
+     - Refinement splits the cells where the default transition jumps, the
+       band around each crossover is measured with our own decks and listed
+       by cell, arc, table and corner, and README says how a default arc is
+       defined there.
+     - ``tests/test_crossover.py`` (the listed case at that point),
+       ``tests/test_table.py`` (the crossover splits) and
+       ``doc/probes/issue24/crossover_bands.md`` (every band).
+   * - R41
+     - The direct-reference bench could not run as drafted. Three of six
+       case nets end at sg13g2_dfrbp_1, which our Liberty does not hold
+       yet, and a signoff bench runs at every corner while the sample was
+       for tt only, so its spec row would fail at ss and ff.
+     - medium
+     - The network issue follows the one that adds sg13g2_dfrbp_1, and its
+       sample runs at all three corners (about 64 transients per corner,
+       10 minutes on two cores in all).
+     - ``plan:review:R41`` until the bench runs at every corner.
+
+The reviewer also noted that a held sg13g2_a21oi_1 can be pushed beyond the
+holding I-V's planned range of -vdd/2 to 1.5 vdd (a switching one reached
+-0.67 and 1.82 V at tt), so a quiet driver could stop on a table error. The
+network issue widens that sweep where a case meets it.
 
 Issue 7 cases
 -------------
@@ -956,7 +1040,7 @@ below and the cache key in order. Every fault is fixed.
        on the wrong side of 1 fails the run. TopMetal2 then takes 1.207 at
        ss and 0.928 at ff, which stands above its other kinds (1.055 for
        ground) and is Magic's own figure at the spacing that couples most.
-     - ``tests/test_nets_corners.py::test_every_factor_lies_on_its_side_of_one``
+     - ``tests/test_tech_corners.py::test_every_factor_lies_on_its_side_of_one``
        and ``test_a_factor_on_the_wrong_side_of_one_fails``.
    * - V3
      - A 2 mm Metal2 victim with an aggressor 1 um long gave 20,012 nodes,
@@ -983,7 +1067,7 @@ below and the cache key in order. Every fault is fixed.
      - ``tests/test_nets_record.py::test_kit_pin_directions`` (the three
        pins of the case fail, sg13g2_IOPadIn p2c, sg13g2_ebufn_2 Z and
        sg13g2_dfrbp_1 CLK pass) and the pin tests of
-       ``tests/test_nets_lef.py``.
+       ``tests/test_tech_lef.py``.
    * - V5
      - ``below = "Activ"`` passed the record check and failed after the
        field solve with a message that named neither the record nor its
@@ -1095,3 +1179,130 @@ netlist and the SPEF it wrote). Every fault is fixed.
        other node as a node on no net of the file.
      - ``tests/test_nets_spef_reader.py`` (the ``u9:A`` case).
 
+
+Repairs of issue 24
+-------------------
+
+Issue 24 moved the kit's RC technology into ``src/ufxtalk/tech/`` and the
+checks against other tools into ``src/ufxtalk/proof/``, taught the SPEF
+reader to keep only the nets asked for and the nets coupled to them, set a
+flow net beside ours only when its pins are the record's, added crossover
+rounds to NLDM refinement with a measurement of the band that remains, and
+gave every known failure of ``ufxtalk net`` one line. A reviewer who had no
+part in the work got the issue's requirements and the changed code, worked
+hand-written SPEF files, synthetic refinement cases, bad inputs and signals
+through it, and reported eleven faults, each with a failing case. It also
+ran 400 random SPEF files with four wanted sets each against a full read
+(kept nets, values, couplings and totals all equal) and found none there.
+Every fault is fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - X1
+     - Two side states on the ff mux2 slew index, the second slowest only
+       near 1.5741 ns, inside one cell (324.80 against 324.20 ps, its
+       transition 6 ps slower). ``refine`` returned with no crossover
+       round, and the default transition missed at five of its own check
+       points by -6.0 ps (-6.7%).
+     - high
+     - A cell is a crossover cell when the slowest state differs between
+       its corners or at one of its check points. It is split across the
+       axis where the check point differs, or across both where only its
+       centre does. Once split, the crossing lies on the grid, where the
+       band measurement finds it. A crossing first seen after the last
+       crossover round is not split, and the band measurement, which reads
+       the written grid only, does not see it.
+     - ``tests/test_table.py::test_a_state_slowest_only_between_the_corners_splits_the_axis_it_crosses``
+       and ``test_a_state_slowest_only_at_the_cell_centre_splits_both_axes``.
+       At tt the stdcell run with this rule gave every grid of the run
+       without it.
+   * - X2
+     - A stored cross-section with its ``names`` list reversed was taken
+       as it was: the victim's ground read 37.98 instead of 17.63 aF/um
+       and its coupling to ``near`` 27.51 instead of 68.09 fF.
+     - high
+     - The names must equal the section's wires in order, or the file is
+       set aside and solved afresh.
+     - ``tests/test_nets_section.py::test_unreadable_store_file_is_set_aside_and_solved_afresh``
+       (names reversed).
+   * - X3
+     - ``--flow-spef /proc/self/mem`` or a SPEF file that may not be read
+       ended in an OSError traceback.
+     - medium
+     - The reader's read and re-reads end in one line that names the file
+       and the system's reason.
+     - ``tests/test_cli_failures.py::test_a_flow_spef_that_cannot_be_read_fails_in_one_line``.
+   * - X4
+     - A ``--rules`` file with a byte that is not UTF-8 ended in a
+       UnicodeDecodeError traceback, as would the ITF, Magic, tech LEF and
+       specification readers.
+     - medium
+     - Every one of those readers takes its text through one function
+       that names the file, or the line and byte offset of the bad byte.
+     - ``tests/test_cli_failures.py::test_a_tech_file_that_is_not_utf8_fails_with_its_line_and_offset``
+       and ``test_a_rules_file_that_is_not_utf8_fails_in_one_line``.
+   * - X5
+     - SIGINT in the first 0.3 s, while the command's modules load, gave a
+       KeyboardInterrupt traceback, and SIGTERM ended the process with no
+       line.
+     - medium
+     - The console entry takes SIGTERM and Ctrl-C before it loads the
+       command, and says in one line that nothing was written.
+     - ``tests/test_cli_failures.py::test_a_signal_while_the_command_loads_ends_in_one_line``.
+   * - X6
+     - A store file whose key was edited failed every later run with
+       "belongs to another cross-section", and one with a negated diagonal
+       gave "a node has negative capacitance", naming neither the file nor
+       the store.
+     - medium
+     - The file is named by its key's hash, so a key that differs means
+       damage. Both are set aside and solved afresh, as is a Maxwell
+       matrix with a cross term above zero.
+     - ``tests/test_nets_section.py::test_cache_file_whose_key_is_not_its_name_is_set_aside``
+       and the Maxwell cases of ``test_unreadable_store_file_is_set_aside_and_solved_afresh``.
+   * - X7
+     - A net z, early in the file, coupled to ``uc:X`` (the driver of a
+       later net y) was counted as a lister of net b, whose receiver is
+       ``uc:A`` on the same instance, so b's total (0.8012 against 0.8 fF)
+       was listed as not made where a full read fails it.
+     - medium
+     - Coupling nodes of the nets passed over are resolved to their nets
+       once every pin is known, and only a real lister makes a check not
+       made.
+     - ``tests/test_nets_spef_keep.py::test_a_capacitor_to_another_net_on_the_same_instance_or_to_a_port_is_not_one_to_the_kept_net``.
+   * - X8
+     - A flow SPEF with ``*DELIMITER |`` had every net reported as a pin
+       mismatch.
+     - low
+     - Pins are compared as instance, pin and role, whatever the file's
+       delimiter.
+     - ``tests/test_nets_report.py::test_pins_match_whatever_the_flow_delimiter``.
+   * - X9
+     - A node ``n1:2`` named only by a resistor, with no capacitor, was
+       refused, where the earlier reader and OpenSTA read the file.
+     - low
+     - A node of the net's own name is defined by being named. A resistor
+       to another net's node or to an instance pin outside the net's
+       ``*CONN`` fails on the resistor's line.
+     - ``tests/test_nets_spef_reader.py::test_internal_node_named_only_by_a_resistor_reads``
+       and ``test_resistor_to_a_node_the_net_does_not_define_fails_on_its_own_line``.
+   * - X10
+     - Two records of one file name, or ``--flow-net`` naming a net that
+       has a record, exited 1 without the usage line.
+     - low
+     - Both are usage errors (exit 2).
+     - ``tests/test_nets_cli.py::test_two_records_of_one_name_are_a_usage_error``
+       and ``tests/test_nets_flow_spef.py::test_a_flow_net_that_has_a_record_is_a_usage_error``.
+   * - X11
+     - Interrupting a run of flow nets only named a store folder that was
+       never made.
+     - low
+     - Without a record the line says that nothing was written.
+     - ``tests/test_cli_failures.py::test_every_subcommand_has_its_own_interrupt_message``.

@@ -7,11 +7,14 @@ from ufxtalk.function.expr import (
     NEGATIVE_UNATE,
     NON_UNATE,
     POSITIVE_UNATE,
+    And,
     FunctionError,
+    Or,
     SideState,
     parse,
     sensitise,
     timing_sense,
+    Var,
 )
 
 
@@ -186,3 +189,14 @@ def test_timing_sense():
     assert timing_sense([positive, negative]) == NON_UNATE
     with pytest.raises(FunctionError):
         timing_sense([])
+
+
+@pytest.mark.parametrize("chain", [And, Or])
+def test_a_chain_of_one_operand_is_refused(chain):
+    with pytest.raises(ValueError, match="at least two operands"):
+        chain((Var("A"),))
+
+
+@pytest.mark.parametrize("chain", [And, Or])
+def test_a_chain_of_two_operands_is_taken(chain):
+    assert chain((Var("A"), Var("B"))).to_liberty() == f"A{chain.symbol}B"

@@ -4,9 +4,10 @@ from pathlib import Path
 import pytest
 
 from ufxtalk.errors import NetError
-from ufxtalk.nets import builder, corners
+from ufxtalk.nets import builder
+from ufxtalk.tech import corners
 from ufxtalk.nets.builder import _steps, build_network, segment_bound, segment_count
-from ufxtalk.nets.magic import magic_extract_path, read_magic_styles
+from ufxtalk.tech.magic import magic_extract_path, read_magic_styles
 from ufxtalk.nets.record import Aggressor, Record, Terminal, Victim, kit_tech, load_record
 from ufxtalk.nets.section import SectionCapacitance
 

@@ -52,7 +52,7 @@ def test_network_option_prints_every_element(capsys):
     status, out, _ = run(capsys, str(CASES / "over_metal1_m2.toml"), "--network")
     assert status == 0
     assert "network at tt" in out
-    assert "victim:0" in out and "victim:victim_receiver1/B1" in out
+    assert "victim:0" in out and "victim_receiver1:B1" in out
 
 
 def test_missing_rules_file_fails_in_one_line(capsys):
@@ -94,10 +94,12 @@ def test_compare_without_a_rule_table_prints_our_values_and_one_line(capsys, tmp
     assert len(lines) == 1 and "hold no table of Metal2 over GatPoly" in lines[0]
 
 
-def test_two_records_of_one_name_fail_in_one_line(capsys, tmp_path):
+def test_two_records_of_one_name_are_a_usage_error(capsys, tmp_path):
     (tmp_path / "other").mkdir()
     copy = tmp_path / "other" / "buf8_m2_1mm.toml"
     copy.write_text((CASES / "buf8_m2_1mm.toml").read_text())
-    status, _, err = run(capsys, str(CASES / "buf8_m2_1mm.toml"), str(copy), "--out", str(tmp_path))
-    assert status == 1
-    assert err.count("\n") == 1 and "would both write buf8_m2_1mm.spef, so rename one of them" in err
+    with pytest.raises(SystemExit) as stop:
+        run(capsys, str(CASES / "buf8_m2_1mm.toml"), str(copy), "--out", str(tmp_path))
+    err = capsys.readouterr().err
+    assert stop.value.code == 2
+    assert err.startswith("usage: ") and "would both write buf8_m2_1mm.spef, so rename one of them" in err

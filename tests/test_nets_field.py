@@ -154,3 +154,18 @@ def test_gapped_dielectric_fails():
     problem = Problem((Slab(0.0, 1.0, 4.1), Slab(1.1, 3.0, 4.1)), (Box("a", -0.1, 0.1, 1.5, 2.0),), 5.0)
     with pytest.raises(NetError, match="contiguous"):
         field.solve(problem, Grading())
+
+
+@pytest.mark.parametrize("slabs", [
+    (Slab(0.0, 3.0, 4.1), Slab(3.0, 3.0, 1.0)),         # flat on top of the stack
+    (Slab(0.0, 1.0, 4.1), Slab(1.0, 1.0, 3.9), Slab(1.0, 3.0, 4.1)),
+])
+def test_a_dielectric_slab_with_no_thickness_fails(slabs):
+    problem = Problem(slabs, (Box("a", -0.1, 0.1, 1.5, 2.0),), 5.0)
+    with pytest.raises(NetError, match="no thickness"):
+        field.solve(problem, Grading())
+
+
+def test_a_thin_dielectric_slab_is_solved():
+    problem = Problem((Slab(0.0, 3.0, 4.1), Slab(3.0, 3.001, 1.0)), (Box("a", -0.1, 0.1, 1.5, 2.0),), 5.0)
+    assert field.solve(problem, Grading()).maxwell[0, 0] > 0.0

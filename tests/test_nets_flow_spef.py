@@ -7,7 +7,7 @@ import pytest
 from test_nets_samples import same, tokens
 from ufxtalk.cli import main
 from ufxtalk.nets.builder import build_network
-from ufxtalk.nets.magic import magic_extract_path, read_magic_styles
+from ufxtalk.tech.magic import magic_extract_path, read_magic_styles
 from ufxtalk.nets.record import kit_tech, load_record
 from ufxtalk.nets.reduce import grounded, grounded_spef, reduce_net
 from ufxtalk.nets.section import solve_section
@@ -98,17 +98,19 @@ def test_flow_spef_with_its_record_takes_every_value_from_the_record(capsys, our
 
 # REFUSALS
 
-@pytest.mark.parametrize("arguments, message", [
-    ((str(RECORD), "--flow-spef", str(FLOW), "--flow-net", "victim"),
-     "--flow-net victim has a geometry record, whose values are used, so drop one of them"),
-    (("--flow-spef", str(FLOW), "--flow-net", "nowhere"), "the flow SPEF holds no net nowhere"),
-    (("--flow-net", "victim"), "--flow-net names a net of the flow SPEF, so it needs --flow-spef"),
-    ((), "give a geometry record, or --flow-spef with --flow-net for a net without one"),
-])
-def test_flow_arguments_that_cannot_be_served_fail_in_one_line(capsys, arguments, message):
-    status, _, err = run(capsys, *arguments)
+def test_a_flow_net_missing_from_the_flow_spef_fails_in_one_line(capsys):
+    status, _, err = run(capsys, "--flow-spef", str(FLOW), "--flow-net", "nowhere")
     assert status == 1
-    assert err.count("\n") == 1 and message in err
+    assert err.count("\n") == 1 and "the flow SPEF holds no net nowhere" in err
+
+
+def test_a_flow_net_that_has_a_record_is_a_usage_error(capsys):
+    with pytest.raises(SystemExit) as stop:
+        run(capsys, str(RECORD), "--flow-spef", str(FLOW), "--flow-net", "victim")
+    err = capsys.readouterr().err
+    assert stop.value.code == 2
+    assert err.startswith("usage: ")
+    assert "--flow-net victim has a geometry record, whose values are used, so drop one of them" in err
 
 
 # GENERATOR

@@ -2,9 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from ufxtalk.nets import corners
+from ufxtalk.tech import corners
 from ufxtalk.nets.builder import build_network
-from ufxtalk.nets.magic import magic_extract_path, read_magic_styles
+from ufxtalk.tech.magic import magic_extract_path, read_magic_styles
 from ufxtalk.nets.record import kit_tech, load_record
 from ufxtalk.nets.section import solve_section
 

@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import pytest
 
 from ufxtalk.errors import NetError
-from ufxtalk.nets.lef import MacroPin
+from ufxtalk.tech.lef import MacroPin
 from ufxtalk.nets.record import kit_tech, load_record, macro_pins, read_record
 
 CASES = Path(__file__).parent / "cases" / "nets"
@@ -182,13 +182,12 @@ def test_optional_fields(read):
 # FILES
 
 def test_missing_file(tmp_path):
-    with pytest.raises(NetError, match="absent.toml: cannot be read"):
+    with pytest.raises(NetError, match="record .*absent.toml is missing"):
         read_record(tmp_path / "absent.toml", STACK, RULES, PINS)
 
 
 @pytest.mark.parametrize("name, fragment", [
     ("not_toml.toml", "not TOML"),
-    ("latin1.toml", "not UTF-8 text"),
     ("narrow.toml", "aggressor 'left' width 0.19 um is below Metal2's minimum 0.2 um in the tech LEF"),
     ("unknown_field.toml", "victim 'victim' has an unknown field 'thickness'"),
     ("missing_field.toml", "aggressor 'right' has no field 'span'"),
@@ -205,6 +204,49 @@ def test_bad_record_files(name, fragment):
     message = str(raised.value)
     assert message.startswith(f"{path}: ") and "\n" not in message
     assert fragment in message, message
+
+
+def refusal(path):
+    with pytest.raises(NetError) as raised:
+        read_record(path, STACK, RULES, PINS)
+    return str(raised.value)
+
+
+def test_latin1_byte_names_line_and_offset():
+    path = BAD / "latin1.toml"
+    assert path.read_bytes()[3] == 0xE9
+    assert refusal(path) == f"{path} line 1: byte 0xE9 at offset 3 is not UTF-8"
+
+
+@pytest.mark.parametrize("data, line, offset", [
+    (b"\xa9", 1, 0),
+    (b"[victim]\n\n# r\xe9seau\n", 3, 13),
+    (b"[victim]\nname = \"a\xff\"\n", 2, 18),
+])
+def test_non_utf8_byte_anywhere_names_line_and_offset(tmp_path, data, line, offset):
+    path = tmp_path / "record.toml"
+    path.write_bytes(data)
+    byte = data[offset]
+    assert byte >= 0x80
+    assert refusal(path) == f"{path} line {line}: byte 0x{byte:02X} at offset {offset} is not UTF-8"
+
+
+@pytest.mark.parametrize("data", [b"", b"\n", b" \t\r\n\n"])
+def test_empty_record_file(tmp_path, data):
+    path = tmp_path / "record.toml"
+    path.write_bytes(data)
+    assert refusal(path) == f"{path}: the file is empty"
+
+
+def test_record_of_one_comment_is_not_empty(tmp_path):
+    path = tmp_path / "record.toml"
+    path.write_text("# nothing yet\n")
+    assert refusal(path) == f"{path}: record has no field 'victim'"
+
+
+def test_record_path_that_is_a_folder(tmp_path):
+    assert refusal(tmp_path) == f"record {tmp_path} is a folder"
+    assert refusal(tmp_path / "absent.toml") == f"record {tmp_path / 'absent.toml'} is missing"
 
 
 # FIELDS

@@ -4,7 +4,7 @@ import pytest
 
 from ufxtalk.errors import NetError
 from ufxtalk.nets import field, section
-from ufxtalk.nets.itf import itf_path, read_itf
+from ufxtalk.tech.itf import itf_path, read_itf
 from ufxtalk.nets.section import CrossSection, Wire, solve_section
 
 LAYERS = {            # drawn minimum width and spacing of the tech LEF
@@ -132,18 +132,117 @@ def test_cache_returns_the_same_solution(stack, tmp_path):
     assert second.coupling == first.coupling and second.ground == first.ground
 
 
-def test_cache_of_another_section_or_garbled_fails(stack, tmp_path):
+def test_cache_file_whose_key_is_not_its_name_is_set_aside(stack, tmp_path):
     cross = neighbours("Metal2", 0.2, 0.21)
-    solve_section(stack, cross, cache=tmp_path)
+    first = solve_section(stack, cross, cache=tmp_path)
     path = next(tmp_path.glob("*.json"))
     stored = json.loads(path.read_text())
     stored["key"]["section"]["below"] = "Metal1"
     path.write_text(json.dumps(stored))
-    with pytest.raises(NetError, match="another cross-section"):
-        solve_section(stack, cross, cache=tmp_path)
+    lines = []
+    again = solve_section(stack, cross, cache=tmp_path, notice=lines.append)
+    assert "its key is not the one its name was made from" in lines[0]
+    assert again.coupling == first.coupling
+
+
+@pytest.fixture(scope="module")
+def stored(stack, tmp_path_factory):
+    """One solved cross-section: the section, its store file's name and bytes, and the result."""
+    folder = tmp_path_factory.mktemp("stored")
+    cross = neighbours("Metal2", 0.2, 0.21)
+    result = solve_section(stack, cross, cache=folder)
+    [path] = folder.glob("*.json")
+    return cross, path.name, path.read_bytes(), result
+
+
+def truncated(data):
+    return data[:len(data) // 2]
+
+
+def without(field_name):
+    def change(data):
+        stored = json.loads(data)
+        del stored[field_name]
+        return json.dumps(stored).encode()
+    return change
+
+
+def changed(field_name, value):
+    def change(data):
+        stored = json.loads(data)
+        stored[field_name] = value
+        return json.dumps(stored).encode()
+    return change
+
+
+@pytest.mark.parametrize("garble, reason", [
+    (truncated, "(char "),
+    (lambda data: b"", "Expecting value"),
+    (lambda data: b"[1, 2]", "not a JSON object"),
+    (lambda data: data.replace(b'"names"', b'"n\xe9mes"'), "can't decode byte 0xe9"),
+    (lambda data: data.replace(b'"names"', b'"nemes"'), "no field names"),
+    (without("key"), "no field key"),
+    (without("maxwell"), "no field maxwell"),
+    (changed("maxwell", [[1.0, 2.0], [2.0, 1.0]]), "names or maxwell garbled"),
+    (changed("maxwell", "many"), "names or maxwell garbled"),
+    (changed("names", ["victim", "left", "other"]), "names or maxwell garbled"),
+    (lambda data: changed("names", json.loads(data)["names"][::-1])(data), "names or maxwell garbled"),
+    (lambda data: changed("maxwell", [[-abs(value) if row == column else value for column, value in enumerate(line)]
+                                      for row, line in enumerate(json.loads(data)["maxwell"])])(data),
+     "no capacitance matrix"),
+    (lambda data: changed("maxwell", [[abs(value) for value in line]
+                                      for line in json.loads(data)["maxwell"]])(data), "no capacitance matrix"),
+    (changed("nodes", "9"), "nodes, grid_change or domain_change garbled"),
+])
+def test_unreadable_store_file_is_set_aside_and_solved_afresh(stack, stored, tmp_path, garble, reason):
+    cross, name, whole, first = stored
+    path = tmp_path / name
+    broken = garble(whole)
+    path.write_bytes(broken)
+
+    lines = []
+    again = solve_section(stack, cross, cache=tmp_path, notice=lines.append)
+    aside = path.with_name(path.name + ".unreadable")
+    assert len(lines) == 2 and lines[1].startswith("field solution: ")
+    assert lines[0].startswith(f"{path} does not read (") and reason in lines[0]
+    assert lines[0].endswith(f"), so it is set aside as {aside.name} and the cross-section is solved afresh")
+    assert aside.read_bytes() == broken
+    assert json.loads(path.read_text()) == json.loads(whole)
+    assert again.ground == first.ground and again.coupling == first.coupling
+
+
+def test_set_aside_without_notice_goes_to_stderr(stack, stored, tmp_path, capsys):
+    cross, name, whole, _ = stored
+    path = tmp_path / name
+    path.write_bytes(truncated(whole))
+    solve_section(stack, cross, cache=tmp_path)
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1 and err.startswith(f"{path} does not read (")
+
+
+def test_store_file_that_cannot_be_set_aside_fails_in_one_line(stack, stored, tmp_path, monkeypatch):
+    cross, name, _, _ = stored
+    path = tmp_path / name
     path.write_text("{ garbled")
-    with pytest.raises(NetError, match="does not read"):
+
+    def refused(source, target):
+        raise PermissionError(13, "Permission denied")
+    monkeypatch.setattr(section.os, "replace", refused)
+    with pytest.raises(NetError) as raised:
         solve_section(stack, cross, cache=tmp_path)
+    message = str(raised.value)
+    assert message.startswith(f"{path}: cached field solution does not read (")
+    assert message.endswith("and cannot be set aside (Permission denied)") and "\n" not in message
+
+
+def test_store_read_and_fresh_solve_are_told_apart(stack, stored, tmp_path):
+    cross, name, whole, _ = stored
+    lines = []
+    solve_section(stack, cross, cache=tmp_path / "fresh", notice=lines.append)
+    (tmp_path / name).write_bytes(whole)
+    solve_section(stack, cross, cache=tmp_path, notice=lines.append)
+    assert lines == [f"field solution: {cross.describe()}",
+                     f"field solution read from {tmp_path}: {cross.describe()}"]
 
 
 # AGAINST AN INDEPENDENT SOLUTION

@@ -92,3 +92,20 @@ def test_cut_points_within_the_margin_are_one():
     assert cut_points([1000.0, 0.0, 400.0, 400.0000001, 400.00001]) == [0.0, 400.0, 400.00001, 1000.0]
     spans = cut_spans(record(aggressor("left", -0.41, (0.0, 400.0)), aggressor("right", 0.41, (400.0000001, 1000.0))))
     assert summary(spans) == [(0.0, 400.0, ("left",)), (400.0, 1000.0, ("right",))]
+
+
+# SPAN ENDS WITHIN THE MARGIN
+
+def test_an_aggressor_starting_within_the_margin_of_the_victim_start_couples_over_the_whole_span():
+    spans = cut_spans(record(aggressor("right", 0.41, (1e-6, 1000.0))))
+    assert summary(spans) == [(0.0, 1000.0, ("right",))]
+
+
+def test_an_aggressor_ending_within_the_margin_of_the_victim_end_couples_over_the_whole_span():
+    spans = cut_spans(record(aggressor("right", 0.41, (0.0, 1000.0 - 0.5e-6))))
+    assert summary(spans) == [(0.0, 1000.0, ("right",))]
+
+
+def test_an_aggressor_starting_just_past_the_margin_leaves_a_bare_span():
+    spans = cut_spans(record(aggressor("right", 0.41, (2e-6, 1000.0))))
+    assert summary(spans) == [(0.0, 2e-6, ()), (2e-6, 1000.0, ("right",))]

@@ -4,7 +4,7 @@ import pytest
 
 from ufxtalk.errors import NetError
 from ufxtalk.nets.builder import build_network
-from ufxtalk.nets.magic import magic_extract_path, read_magic_styles
+from ufxtalk.tech.magic import magic_extract_path, read_magic_styles
 from ufxtalk.nets.record import kit_tech, load_record
 from ufxtalk.nets.section import solve_section
 from ufxtalk.nets.spef_reader import read_spef

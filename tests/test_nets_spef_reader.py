@@ -355,8 +355,9 @@ BAD_LINES = [
     ("1 u1:X victim:1 12.5", "1 u1:X in 12.5", r"net victim: node in is on net aggressor"),
     ("1 u1:X victim:1 12.5", "1 victim:1 victim:1 12.5", r"resistor from node victim:1 to itself"),
     ("2 victim:1 u2:A 2.5E+1", "2 victim:1 u2:A 2.5E+1\n2 victim:1 u2:A 25", r"\*RES entry 2 is given twice"),
-    ("2 victim:1 u2:A 2.5E+1", "2 victim:1 victim:2 2.5E+1", r"net victim: node u2:A is dangling",
-     "*I u2:A I *L 1.5 *S 20 25 *D sg13g2_buf_1"),
+    ("2 victim:1 u2:A 2.5E+1", "2 victim:1 victim:2 2.5E+1",
+     r"net victim: resistor to node victim:2, which no pin, \*N node, capacitor or other resistor of the net names"),
+    ("2 victim:1 u2:A 2.5E+1", "2 victim:1 u2:A 2.5E+1\n3 victim:2 victim:3 7", r"resistor to node victim:2, which"),
 ]
 
 
@@ -395,6 +396,70 @@ def test_bad_name_map_line_fails(tmp_path, old, new, message):
     text = MAPPED.read_text()
     last_new_line = text[:text.index(old)].count("\n") + 1 + new.count("\n")
     fails_at(variant(tmp_path, old, new, source=MAPPED), last_new_line, message)
+
+
+# RESISTOR STUBS
+
+STUB = """*D_NET n1 0.5
+*CONN
+*I u1:X O
+*I u2:A I
+*CAP
+1 u1:X 0.1
+2 n1:1 0.3
+3 u2:A 0.1
+*RES
+1 u1:X n1:1 10
+2 n1:1 u2:A 10
+3 n1:1 n1:2 5
+*END
+
+*D_NET n2 0.2
+*CONN
+*I u3:X O
+*CAP
+1 u3:X 0.2
+*END
+"""
+
+
+@pytest.mark.parametrize("nets", [None, {"n1"}])
+def test_internal_node_named_only_by_a_resistor_reads(tmp_path, nets):
+    spef = read_spef(small(tmp_path, STUB), nets=nets)
+    assert spef.nets["n1"].resistors[-1] == ("n1:1", "n1:2", 5.0)
+    assert "n1:2" in spef.nets["n1"].nodes() and "n1:2" not in spef.nets["n1"].ground
+    assert spef.not_made == []
+
+
+@pytest.mark.parametrize("node, message", [
+    ("n2:2", r"net n1: node n2:2 is on net n2"),
+    ("ghost:2", r"net n1: node ghost:2 is no pin in its \*CONN and no node n1:k"),
+    ("u2:B", r"net n1: node u2:B is no pin in its \*CONN and no node n1:k"),
+    ("u3:X", r"net n1: node u3:X is on net n2"),
+])
+def test_resistor_to_a_node_the_net_does_not_define_fails_on_its_own_line(tmp_path, node, message):
+    path = small(tmp_path, STUB.replace("3 n1:1 n1:2 5", f"3 n1:1 {node} 5"))
+    fails_at(path, f"3 n1:1 {node} 5", message)
+
+
+@pytest.mark.parametrize("old, new, stub, dangling", [
+    ("2 n1:1 u2:A 10", "2 n1:1 n1:3 10", "n1:3", "u2:A"),
+    ("2 n1:1 u2:A 10", "2 n1:3 u2:A 10", "n1:3", "u2:A"),
+    ("3 u2:A 0.1", "3 u2:A 0.1\n4 n1:9 0.0", "n1:2", "n1:9"),
+])
+def test_stub_is_blamed_where_the_net_falls_apart(tmp_path, old, new, stub, dangling):
+    path = small(tmp_path, STUB.replace(old, new))
+    where = next(line for line in path.read_text().split("\n") if line.startswith(("2 n1:", "3 n1:")) and stub in line)
+    fails_at(path, where, rf"net n1: resistor to node {stub}, which no pin, \*N node, capacitor or other resistor "
+                          rf"of the net names, and node {dangling} is dangling, with no resistor path to u1:X")
+
+
+def test_net_cut_with_no_stub_is_dangling_where_the_cut_part_begins(tmp_path):
+    path = small(tmp_path, STUB.replace("2 n1:1 u2:A 10\n3 n1:1 n1:2 5\n", ""))
+    fails_at(path, "*I u2:A I", r"net n1: node u2:A is dangling, with no resistor path to u1:X")
+    path = small(tmp_path, STUB.replace("3 n1:1 n1:2 5", "3 n1:1 n1:2 5\n4 n1:2 n1:9 5")
+                 .replace("3 u2:A 0.1", "3 u2:A 0.1\n4 n1:8 0.0\n5 n1:9 0.0"))
+    fails_at(path, "4 n1:8 0.0", r"net n1: node n1:8 is dangling, with no resistor path to u1:X")
 
 
 # MISSING AND GARBLED FILES

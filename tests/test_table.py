@@ -6,6 +6,7 @@ import pytest
 from ufxtalk.characterise.table import (
     BOUND_ABSOLUTE,
     bilinear,
+    Crossover,
     check_points,
     refine,
     within_bound,
@@ -212,3 +213,101 @@ def test_refine_allows_index_equal_to_the_limit():
 def test_refine_raises_when_index_would_exceed_the_limit():
     with pytest.raises(RefinementError):
         run_refine(THREE_ROUNDS, max_index=8)
+
+
+# SIDE-STATE CROSSOVER
+
+def two_states(line, axis, slow_a=80 * PS, slow_b=70 * PS):
+    """Two side states whose delays cross where the chosen axis reaches `line`, state a
+    slower above it. The default transition is the slower state's, so it jumps there."""
+    def vector(x, y):
+        u = x if axis == 1 else y
+        delay_a, delay_b = 300 * PS + 10 * PS * (u - line), 300 * PS - 10 * PS * (u - line)
+        a_slowest = (delay_a, 0) >= (delay_b, -1)
+        return {"a": delay_a, "b": delay_b, "default": max(delay_a, delay_b),
+                "jump": slow_a if a_slowest else slow_b}
+    return vector
+
+
+def refine_states(vector, index_1=(0.0, 1.0), index_2=(0.0, 1.0), **limits):
+    calls = []
+
+    def simulate(points):
+        calls.append(points)
+        return {point: vector(*point) for point in points}
+
+    crossover = Crossover("jump", ("a", "b"))
+    return refine(simulate, list(index_1), list(index_2), ["default"], crossovers=[crossover], **limits)
+
+
+@pytest.mark.parametrize("axis", [1, 2])
+def test_crossover_cell_is_split_across_the_axis_where_the_slowest_state_changes(axis):
+    grid = refine_states(two_states(0.3, axis))
+    split, other = (grid.index_1, grid.index_2) if axis == 1 else (grid.index_2, grid.index_1)
+    assert grid.crossover_rounds == 2
+    assert split == [0.0, 0.25, 0.5, 1.0]          # the second split takes [0.25, 0.5] only
+    assert other == [0.0, 1.0]
+
+
+def test_crossover_split_narrows_the_cell_that_holds_the_line():
+    wide = refine_states(two_states(0.3, 1), crossover_rounds=0)
+    narrow = refine_states(two_states(0.3, 1))
+    def holding(index):
+        return next(high - low for low, high in zip(index, index[1:]) if low <= 0.3 <= high)
+    assert holding(wide.index_1) == 1.0
+    assert holding(narrow.index_1) == 0.25
+
+
+@pytest.mark.parametrize("slow_a, slow_b", [(80 * PS, 70 * PS), (70 * PS, 80 * PS)])
+def test_crossover_splits_whichever_state_has_the_slower_transition(slow_a, slow_b):
+    grid = refine_states(two_states(0.3, 1, slow_a, slow_b))
+    assert grid.index_1 == [0.0, 0.25, 0.5, 1.0]
+
+
+def test_no_split_where_the_transitions_of_both_states_agree_within_the_bound():
+    # 0.5 ps apart is inside the 0.6 ps floor of the bound
+    grid = refine_states(two_states(0.3, 1, 70.5 * PS, 70 * PS))
+    assert (grid.crossover_rounds, grid.index_1) == (0, [0.0, 1.0])
+
+
+def test_no_split_where_one_state_is_slowest_at_every_corner():
+    grid = refine_states(two_states(1.5, 1))
+    assert (grid.crossover_rounds, grid.index_1, grid.index_2) == (0, [0.0, 1.0], [0.0, 1.0])
+
+
+def test_crossover_split_stops_at_the_index_limit_without_an_error():
+    grid = refine_states(two_states(0.3, 1), max_index=3)
+    assert grid.index_1 == [0.0, 0.5, 1.0]
+    assert grid.crossover_rounds == 1
+
+
+def test_crossover_rounds_do_not_use_up_the_bound_rounds():
+    # one bound round after the start grid, then two crossover splits
+    grid = refine_states(lambda x, y: {**two_states(0.3, 1)(x, y),
+                                       "default": 300 * PS + 8 * PS * (1 - (2 * y - 1) ** 2)},
+                         max_rounds=1)
+    assert grid.crossover_rounds == 2
+    assert grid.index_2 == [0.0, 0.5, 1.0]
+
+
+def island(inside):
+    """State a is slowest everywhere except where inside(x, y) holds, where state b is
+    0.6 ps slower and its transition 6 ps slower."""
+    def vector(x, y):
+        b_slowest = inside(x, y)
+        delay_b = 300.6 * PS if b_slowest else 299.4 * PS
+        return {"a": 300 * PS, "b": delay_b, "default": max(300 * PS, delay_b),
+                "jump": 76 * PS if b_slowest else 70 * PS}
+    return vector
+
+
+def test_a_state_slowest_only_between_the_corners_splits_the_axis_it_crosses():
+    grid = refine_states(island(lambda x, y: abs(x - 0.5) < 0.1))
+    assert grid.crossover_rounds == 2
+    assert (grid.index_1, grid.index_2) == ([0.0, 0.25, 0.5, 0.75, 1.0], [0.0, 1.0])
+
+
+def test_a_state_slowest_only_at_the_cell_centre_splits_both_axes():
+    grid = refine_states(island(lambda x, y: abs(x - 0.5) < 0.1 and abs(y - 0.5) < 0.1))
+    assert grid.crossover_rounds == 2
+    assert grid.index_1 == grid.index_2 == [0.0, 0.25, 0.5, 0.75, 1.0]

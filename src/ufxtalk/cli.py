@@ -7,12 +7,10 @@ import threading
 from pathlib import Path
 
 from . import kit as kitfacts
-from .errors import CharacterisationError, NetError, RefinementError, SimulationError, UfxtalkError
+from .errors import (CharacterisationError, FolderError, NetError, RefinementError, SimulationError, UfxtalkError,
+                     UsageError)
+from .entry import Terminated, terminate
 from .files import RunLock, library_cells, prepare_folder, write_atomic
-
-
-class Terminated(KeyboardInterrupt):
-    pass
 
 
 def characterise(arguments):
@@ -168,7 +166,8 @@ def _arc_summary(arc):
                     for edge, number in arc.default.items()},
         "index_1": arc.grid.index_1, "index_2": arc.grid.index_2,
         "added_1": arc.grid.added_1, "added_2": arc.grid.added_2,
-        "rounds": arc.grid.rounds, "check_points": arc.grid.checked,
+        "rounds": arc.grid.rounds, "crossover_rounds": arc.grid.crossover_rounds,
+        "check_points": arc.grid.checked,
     }
 
 
@@ -225,8 +224,8 @@ def function(arguments):
 def net(arguments):
     from .nets import report
     from .nets.builder import build_network
-    from .nets.magic import magic_extract_path, read_magic_styles
-    from .nets.rcx import rcx_rules_path, read_rcx_rules
+    from .tech.magic import magic_extract_path, read_magic_styles
+    from .tech.rcx import rcx_rules_path, read_rcx_rules
     from .nets.record import kit_tech, read_record
     from .nets.reduce import grounded, grounded_spef, reduce_net
     from .nets.section import solve_section
@@ -235,10 +234,11 @@ def net(arguments):
     from .nets.verilog import write_verilog
 
     if not arguments.records and not arguments.flow_net:
-        raise NetError("give a geometry record, or --flow-spef with --flow-net for a net without one")
+        raise UsageError("give a geometry record, or --flow-spef with --flow-net for a net without one")
     if arguments.flow_net and not arguments.flow_spef:
-        raise NetError("--flow-net names a net of the flow SPEF, so it needs --flow-spef")
+        raise UsageError("--flow-net names a net of the flow SPEF, so it needs --flow-spef")
 
+    arguments.doing = "reading the kit and the input files"
     kit = kitfacts.open_kit(arguments.kit)
     stack, rules, pins = kit_tech(kit)
     magic = read_magic_styles(magic_extract_path(kit))
@@ -247,10 +247,13 @@ def net(arguments):
     for record in records:
         other = stems.setdefault(record.path.stem, record.path)
         if other != record.path:
-            raise NetError(f"records {other} and {record.path} would both write {record.path.stem}.spef, "
+            raise UsageError(f"records {other} and {record.path} would both write {record.path.stem}.spef, "
                            f"so rename one of them")
-    flow = read_spef(arguments.flow_spef) if arguments.flow_spef else None
     recorded = {wire.name for record in records for wire in record.wires}
+    flow = (read_spef(arguments.flow_spef, nets=recorded | {unescape(given) for given in arguments.flow_net} - {None})
+            if arguments.flow_spef else None)
+    for line in flow.not_made if flow else ():
+        print(line, file=sys.stderr)
     flow_nets = []
     for given in arguments.flow_net:
         name = unescape(given)
@@ -260,28 +263,32 @@ def net(arguments):
             flow_nets.append(name)
     for name in flow_nets:
         if name in recorded:
-            raise NetError(f"--flow-net {name} has a geometry record, whose values are used, so drop one of them")
-        if name not in flow.nets:
+            raise UsageError(f"--flow-net {name} has a geometry record, whose values are used, so drop one of them")
+        if name not in flow.names:
             raise NetError(f"{flow.path}: the flow SPEF holds no net {name}")
-    wanted = (recorded | set(flow_nets)) & set(flow.nets) if flow else set()
-    flow_reductions = {name: reduce_net(grounded_spef(flow, name)) for name in sorted(wanted)}
+    flow_reductions = {name: reduce_net(grounded_spef(flow, name)) for name in flow_nets}
     rcx_path = rcx_rules_path(arguments.rules) if arguments.compare else None
     rcx = read_rcx_rules(rcx_path) if rcx_path else None
-    corners = sorted(kitfacts.CORNERS) if arguments.corner == "all" else [arguments.corner]
+    corners = list(kitfacts.CORNERS) if arguments.corner == "all" else [arguments.corner]
     out = Path(arguments.out) / "nets"
+    if records:
+        for folder in [out / "sections", *(out / corner for corner in corners)]:
+            prepare_folder(folder)
 
     changes = {}
 
     def solve(stack, section):
-        print(f"field solution: {section.describe()}", file=sys.stderr)
-        result = solve_section(stack, section, cache=out / "sections")
+        arguments.doing = "solving the field of cross-sections"
+        result = solve_section(stack, section, cache=out / "sections",
+                               notice=lambda line: print(line, file=sys.stderr))
         changes[section] = (result.grid_change, result.domain_change)
         return result
 
     for record, given in zip(records, arguments.records):
         for corner in corners:
             network = build_network(record, corner, stack, magic, solve)
-            folder = prepare_folder(out / corner)
+            arguments.doing = "writing SPEF"
+            folder = out / corner
             spef = write_spef(network, folder / f"{record.path.stem}.spef", f"ufxtalk net {given} --corner {corner}")
             write_verilog(record, folder / f"{record.path.stem}.v")
             reductions = [reduce_net(grounded(network, wire.name)) for wire in record.wires]
@@ -290,7 +297,7 @@ def net(arguments):
             lines += report.totals_lines(network)
             lines += report.reduction_lines(reductions, f"at {corner}", report.pin_names(network))
             if flow:
-                lines += report.flow_lines(network, reductions, flow, flow_reductions)
+                lines += report.flow_lines(network, reductions, flow)
             if arguments.compare:
                 lines += report.compare_lines(network, rcx, rcx_path, stack)
             if arguments.network:
@@ -364,7 +371,7 @@ def build_parser():
                            "replaced (--corner and --cells do not apply)")
     step.add_argument("--committed", default="libraries",
                       help="folder of the committed libraries that --sample starts from (default: libraries)")
-    step.set_defaults(handler=characterise)
+    step.set_defaults(handler=characterise, usage_error=step.error)
 
     step = commands.add_parser(
         "playback", help="compare the three-state disable tables of a written library with fresh ngspice runs",
@@ -383,7 +390,7 @@ def build_parser():
     step.add_argument("--kit", default=kitfacts.KIT_NAME, help=argparse.SUPPRESS)
     step.add_argument("--jobs", type=_jobs, default=None, help="ngspice runs at once (default: the cores)")
     step.add_argument("--out", default="build", help="folder for the run folders (default: build)")
-    step.set_defaults(handler=playback)
+    step.set_defaults(handler=playback, usage_error=step.error)
 
     step = commands.add_parser(
         "function", help="print the pins, arcs and holding states that a Liberty or ALF file gives",
@@ -394,7 +401,7 @@ def build_parser():
                "the construct and its line, and asking for it with --cell is an error.")
     step.add_argument("file", help="Liberty or ALF file")
     step.add_argument("--cell", help="print this cell only")
-    step.set_defaults(handler=function)
+    step.set_defaults(handler=function, usage_error=step.error)
 
     step = commands.add_parser(
         "net", help="build the coupled RC of geometry records, write their SPEF and print its forms",
@@ -422,26 +429,52 @@ def build_parser():
                            "flow SPEF, with no crosstalk figure or verdict (may be given more than once)")
     step.add_argument("--kit", default=kitfacts.KIT_NAME, help=argparse.SUPPRESS)
     step.add_argument("--out", default="build", help="folder for the SPEF and the solution cache (default: build)")
-    step.set_defaults(handler=net)
+    step.set_defaults(handler=net, usage_error=step.error)
     return parser
 
 
-def _terminate(number, frame):
-    raise Terminated
+# File arguments and the words that name them
+FILE_ARGUMENTS = {"file": "Liberty or ALF file", "sample": "sample file", "limits": "limits file",
+                  "header": "header file", "netlist": "netlist", "records": "record", "flow_spef": "SPEF file",
+                  "rules": "OpenRCX rules file"}
+
+
+def _refuse_folders(arguments):
+    for name, words in FILE_ARGUMENTS.items():
+        given = getattr(arguments, name, None)
+        for path in given if isinstance(given, list) else [given]:
+            if path is not None and Path(path).is_dir():
+                raise FolderError(f"{words} {path} is a folder")
+
+
+def _interrupted(arguments):
+    if arguments.command == "net":
+        doing = getattr(arguments, "doing", "reading the kit and the input files")
+        if not arguments.records:
+            return f"interrupted while {doing}, nothing written"
+        sections = Path(arguments.out) / "nets" / "sections"
+        return f"interrupted while {doing}, finished cross-sections kept in {sections}, no half-written SPEF or Verilog"
+    if arguments.command == "function":
+        return f"interrupted while reading {arguments.file}, no report printed"
+    if arguments.command == "playback":
+        return "interrupted, ngspice runs in flight ended and their folders removed, no comparison printed"
+    return "interrupted, ngspice runs in flight ended and their folders removed, finished runs kept for the next run"
 
 
 def main(argv=None):
     arguments = build_parser().parse_args(argv)
     in_main = threading.current_thread() is threading.main_thread()
-    previous = signal.signal(signal.SIGTERM, _terminate) if in_main else None
+    previous = signal.signal(signal.SIGTERM, terminate) if in_main else None
     try:
+        _refuse_folders(arguments)
         return arguments.handler(arguments)
+    except UsageError as error:
+        arguments.usage_error(str(error))
     except UfxtalkError as error:
         print(f"ufxtalk: {str(error).replace(chr(10), ' ')}", file=sys.stderr)
         return 1
     except KeyboardInterrupt as stop:
-        print("ufxtalk: interrupted, ngspice runs in flight ended and their folders removed, "
-              "finished runs kept for the next run", file=sys.stderr)
+        print(f"ufxtalk: {_interrupted(arguments)}", file=sys.stderr)
         return 143 if isinstance(stop, Terminated) else 130
     finally:
         if in_main:

@@ -30,6 +30,10 @@ class FolderError(UfxtalkError):
     pass
 
 
+class UsageError(UfxtalkError):
+    """Arguments that cannot work together. The command line prints its usage line and exits with 2."""
+
+
 class RefinementError(CharacterisationError):
     def __init__(self, message, worst):
         super().__init__(message)

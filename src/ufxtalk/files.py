@@ -21,6 +21,26 @@ def prepare_folder(path):
     return path
 
 
+def read_text(path, error, what="file"):
+    """Text of a UTF-8 file. A file that cannot be read, or a byte that is not UTF-8, raises
+    error in one line, the byte with its line and offset."""
+    path = Path(path)
+    if path.is_dir():
+        raise error(f"{what} {path} is a folder")
+    try:
+        raw = path.read_bytes()
+    except FileNotFoundError:
+        raise error(f"{what} {path} is missing") from None
+    except OSError as failure:
+        raise error(f"{what} {path} cannot be read ({failure.strerror or failure})") from None
+    try:
+        return raw.decode("utf-8")
+    except UnicodeDecodeError as failure:
+        line = raw.count(b"\n", 0, failure.start) + 1
+        raise error(f"{path} line {line}: byte 0x{raw[failure.start]:02X} at offset {failure.start} "
+                    f"is not UTF-8") from None
+
+
 def write_atomic(path, text):
     """Write beside the target and rename, so that an interruption never leaves half a file."""
     path = Path(path)

@@ -7,10 +7,11 @@ from dataclasses import replace
 from pathlib import Path
 
 from ufxtalk.kit import open_kit
-from ufxtalk.nets import corners, field, section
+from ufxtalk.tech import corners
+from ufxtalk.nets import field, section
 from ufxtalk.nets.builder import build_network
-from ufxtalk.nets.magic import NOMINAL, magic_extract_path, read_magic_styles
-from ufxtalk.nets.rcx import rcx_rules_path, read_rcx_rules
+from ufxtalk.tech.magic import NOMINAL, magic_extract_path, read_magic_styles
+from ufxtalk.tech.rcx import rcx_rules_path, read_rcx_rules
 from ufxtalk.nets.record import edge_spacing, kit_tech, load_record
 
 CASES = Path("tests/cases/nets")

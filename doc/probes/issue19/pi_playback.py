@@ -7,9 +7,9 @@ import sys
 from pathlib import Path
 
 from ufxtalk.kit import open_kit
-from ufxtalk.nets import playback
+from ufxtalk.proof import pi_playback as playback
 from ufxtalk.nets.builder import build_network
-from ufxtalk.nets.magic import magic_extract_path, read_magic_styles
+from ufxtalk.tech.magic import magic_extract_path, read_magic_styles
 from ufxtalk.nets.record import kit_tech, load_record
 from ufxtalk.nets.reduce import grounded, reduce_net
 from ufxtalk.nets.section import solve_section

@@ -6,7 +6,7 @@ from ..function.expr import NEGATIVE_UNATE, NON_UNATE, POSITIVE_UNATE, when_text
 from ..liberty.writer import DEFAULT
 from .fields import HOLD_CLOSES, HOLD_LENGTH, HOLD_OPENS_BEFORE, HOLD_SWITCHING, PULL_OHMS, PULL_TAUS
 from .runner import Run, deck_template, render
-from .table import refine
+from .table import Crossover, refine
 from .windows import START, edge_window, run_windows
 
 COMBINATIONAL = "combinational"
@@ -205,13 +205,15 @@ def arc_simulator(runner, fields, pin, timing_type, sides, history=FLOATING):
 
 def characterise_arc(runner, fields, arc, on_round=None):
     """NLDM tables of one function-reader arc over every side state. Where several side
-    states make an output edge, the default tables are the slowest of them at each point,
-    and refinement holds those to the bound too."""
+    states make an output edge, the default tables are the slowest of them at each point.
+    Refinement holds the default delay to the bound, and splits cells where the default
+    transition jumps from one side state to another."""
     sides = sides_of(arc)
     simulate = arc_simulator(runner, fields, arc.related, arc.timing_type, sides)
     quantities = [Quantity(number, name) for number, side in enumerate(sides)
                   for name in tables_of(side)]
     default = {}
+    crossovers = []
     for edge in ("rise", "fall"):
         numbers = candidates(sides, edge)
         if not numbers:
@@ -220,5 +222,8 @@ def characterise_arc(runner, fields, arc, on_round=None):
         default[edge] = numbers[0] if len(numbers) == 1 else DEFAULT
         if default[edge] == DEFAULT:
             quantities.append(Quantity(DEFAULT, f"cell_{edge}"))
-    grid = refine(simulate, fields.spec.slews, fields.spec.loads, quantities, on_round=on_round)
+            crossovers.append(Crossover(Quantity(DEFAULT, f"{edge}_transition"),
+                                        tuple(Quantity(number, f"cell_{edge}") for number in numbers)))
+    grid = refine(simulate, fields.spec.slews, fields.spec.loads, quantities, on_round=on_round,
+                  crossovers=crossovers)
     return ArcTables(arc.related, arc.pin, arc.timing_type, arc.timing_sense, sides, grid, default)

@@ -8,7 +8,7 @@ from ..errors import CharacterisationError
 from .cell import cell_spec
 from .fields import DeckFields
 from .nldm import DISABLE, arc_simulator, sides_of
-from .sample import default_sources, plain, timing_groups_of, when_of
+from .sample import default_sources, library_arcs, timing_groups_of, when_of
 from .table import bilinear
 
 
@@ -71,13 +71,9 @@ def playback_disable(runner, kit, corner, header, library, share, seconds, deck_
     parameters) and a netlist given here stand in for the corner's model lines and the kit's
     netlist, as when signoff runs this check on its own copies."""
     comparisons = []
-    for group in library.get_groups("cell"):
-        cell = plain(group.args[0])
-        for pin in group.get_groups("pin"):
-            disabled = [timing for timing in pin.get_groups("timing") if plain(timing["timing_type"]) == DISABLE]
-            for related in sorted({plain(timing["related_pin"]) for timing in disabled}):
-                comparisons += _playback_arc(runner, kit, corner, header, library, cell, plain(pin.args[0]),
-                                             related, share, seconds, deck_header, netlist)
+    for cell, output, related in library_arcs(library, DISABLE):
+        comparisons += _playback_arc(runner, kit, corner, header, library, cell, output, related, share, seconds,
+                                     deck_header, netlist)
     return comparisons
 
 

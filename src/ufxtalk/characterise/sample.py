@@ -113,6 +113,16 @@ def _position(index, value, axis, where):
                                 f"({', '.join(f'{entry:g}' for entry in index)})")
 
 
+def library_arcs(library, timing_type):
+    """(cell, output pin, related pin) of every arc of one timing type in a library."""
+    for group in library.get_groups("cell"):
+        cell = plain(group.args[0])
+        for pin in group.get_groups("pin"):
+            timings = [timing for timing in pin.get_groups("timing") if plain(timing["timing_type"]) == timing_type]
+            for related in sorted({plain(timing["related_pin"]) for timing in timings}):
+                yield cell, plain(pin.args[0]), related
+
+
 def timing_groups_of(library, cell, output, related, timing_type, where):
     try:
         pin = library.get_group("cell", cell).get_group("pin", output)

@@ -11,6 +11,7 @@ BOUND_FRACTION = 0.015
 BOUND_ABSOLUTE = 0.6e-12        # seconds
 MAX_ROUNDS = 8                  # refinement rounds after the start grid
 MAX_INDEX = 24                  # points per axis
+CROSSOVER_ROUNDS = 2            # splits of cells where the slowest side state changes
 
 
 class Point(NamedTuple):
@@ -22,6 +23,13 @@ class CheckPoint(NamedTuple):
     point: Point
     kind: str           # edge_1, edge_2 or centre
     place: tuple        # (i, j) of the interval or grid line
+
+
+class Crossover(NamedTuple):
+    """A default table taken from the slowest side state at each point, which jumps where
+    the slowest state changes, and the delay of each side state that decides it."""
+    quantity: object
+    delays: tuple
 
 
 class Worst(NamedTuple):
@@ -67,6 +75,7 @@ class Grid:
     added_1: list       # points added to each axis
     added_2: list
     checked: int        # check points simulated off the grid
+    crossover_rounds: int = 0   # rounds that split cells at a side-state crossover
 
     def table(self, quantity):
         return np.array([[self.values[(x, y)][quantity] for y in self.index_2] for x in self.index_1])
@@ -97,11 +106,52 @@ def check_points(index_1, index_2):
     return points
 
 
+def slowest_state(vector, delays):
+    """Position in delays of the largest delay, the first of equals, as the default takes it."""
+    return max(range(len(delays)), key=lambda number: (vector[delays[number]], -number))
+
+
+def crossover_splits(index_1, index_2, values, crossovers, failing):
+    """Intervals to split where a crossover table misses the bound in a cell in which the
+    slowest side state changes, at its corners or at one of its check points. failing holds
+    (quantity, kind, place) of every check point that misses. Each cell is split across the
+    axis along which the state changes, and across both where only its centre differs."""
+    probes = {(kind, place): point for point, kind, place in check_points(index_1, index_2)}
+    new_1, new_2 = set(), set()
+    for crossover in crossovers:
+        def state(point):
+            return slowest_state(values[point], crossover.delays)
+
+        for i in range(len(index_1) - 1):
+            for j in range(len(index_2) - 1):
+                places = {("centre", (i, j)), ("edge_1", (i, j)), ("edge_1", (i, j + 1)),
+                          ("edge_2", (i, j)), ("edge_2", (i + 1, j))}
+                if not any((crossover.quantity, kind, place) in failing for kind, place in places):
+                    continue
+                low_low, high_low = state((index_1[i], index_2[j])), state((index_1[i + 1], index_2[j]))
+                low_high, high_high = state((index_1[i], index_2[j + 1])), state((index_1[i + 1], index_2[j + 1]))
+                along_1 = {low_low, high_low} != {state(probes[("edge_1", (i, j))])} or \
+                    {low_high, high_high} != {state(probes[("edge_1", (i, j + 1))])}
+                along_2 = {low_low, low_high} != {state(probes[("edge_2", (i, j))])} or \
+                    {high_low, high_high} != {state(probes[("edge_2", (i + 1, j))])}
+                inside = {low_low, high_low, low_high, high_high} != {state(probes[("centre", (i, j))])}
+                if along_1 or (inside and not along_2):
+                    new_1.add(i)
+                if along_2 or (inside and not along_1):
+                    new_2.add(j)
+    return new_1, new_2
+
+
 def refine(simulate, index_1, index_2, quantities, *, max_rounds=MAX_ROUNDS, max_index=MAX_INDEX,
-           on_round=None):
+           on_round=None, crossovers=(), crossover_rounds=CROSSOVER_ROUNDS):
     """Add points until bilinear interpolation meets the bound at every edge midpoint and
     cell centre. simulate(points) returns {point: vector}, and quantities lists the vector
-    entries that the bound applies to. on_round(number) is called as each round starts."""
+    entries that the bound applies to. on_round(number) is called as each round starts.
+
+    A crossover table cannot meet the bound next to the line where its slowest side state
+    changes, because it jumps there. Once every quantity meets the bound, up to
+    crossover_rounds more rounds split the cells where a crossover table still misses it,
+    which narrows the band, as long as the index stays within max_index."""
     index_1, index_2 = sorted(index_1), sorted(index_2)
     start_1, start_2 = list(index_1), list(index_2)
     values = {}
@@ -112,7 +162,8 @@ def refine(simulate, index_1, index_2, quantities, *, max_rounds=MAX_ROUNDS, max
         if missing:
             values.update(simulate(missing))
 
-    for round_number in range(max_rounds + 1):
+    split_rounds = 0
+    for round_number in range(max_rounds + crossover_rounds + 1):
         if on_round:
             on_round(round_number)
         grid = [Point(x, y) for x in index_1 for y in index_2]
@@ -122,8 +173,11 @@ def refine(simulate, index_1, index_2, quantities, *, max_rounds=MAX_ROUNDS, max
 
         tables = {quantity: np.array([[values[(x, y)][quantity] for y in index_2] for x in index_1])
                   for quantity in quantities}
+        jumping = {crossover.quantity: np.array([[values[(x, y)][crossover.quantity] for y in index_2]
+                                                 for x in index_1]) for crossover in crossovers}
         ratios = {}
         worst = None
+        failing = set()
         for point, kind, place in probes:
             ratio = 0.0
             for quantity in quantities:
@@ -137,6 +191,10 @@ def refine(simulate, index_1, index_2, quantities, *, max_rounds=MAX_ROUNDS, max
                 if worst is None or fraction > worst.fraction:
                     worst = Worst(error, fraction, point, quantity)
             ratios[(kind, place)] = ratio
+            for crossover in crossovers:
+                interpolated = bilinear(index_1, index_2, jumping[crossover.quantity], *point)
+                if not within_bound(interpolated, values[point][crossover.quantity]):
+                    failing.add((crossover.quantity, kind, place))
 
         # A failing edge midpoint splits its own interval. A failing cell centre whose
         # intervals are not split already splits the axis whose edges of that cell err more,
@@ -156,12 +214,24 @@ def refine(simulate, index_1, index_2, quantities, *, max_rounds=MAX_ROUNDS, max
         new_2 = {_midpoint(index_2[j], index_2[j + 1]) for j in new_2}
 
         if worst is None:
-            return Grid(index_1, index_2, {p: values[p] for p in grid}, round_number,
-                        sorted(set(index_1) - set(start_1)), sorted(set(index_2) - set(start_2)),
-                        len(checked - set(grid)))
+            new_1, new_2 = set(), set()
+            if split_rounds < crossover_rounds and failing:
+                new_1, new_2 = crossover_splits(index_1, index_2, values, crossovers, failing)
+                if len(index_1) + len(new_1) > max_index:
+                    new_1 = set()
+                if len(index_2) + len(new_2) > max_index:
+                    new_2 = set()
+            if not new_1 and not new_2:
+                return Grid(index_1, index_2, {p: values[p] for p in grid}, round_number,
+                            sorted(set(index_1) - set(start_1)), sorted(set(index_2) - set(start_2)),
+                            len(checked - set(grid)), split_rounds)
+            split_rounds += 1
+            index_1 = sorted(set(index_1) | {_midpoint(index_1[i], index_1[i + 1]) for i in new_1})
+            index_2 = sorted(set(index_2) | {_midpoint(index_2[j], index_2[j + 1]) for j in new_2})
+            continue
         summary = (f"worst {worst.error * 1e12:.3f} ps ({worst.fraction * 100:.2f} %) at index point "
                    f"({worst.point.slew:.6g}, {worst.point.load:.6g}), quantity {worst.quantity}")
-        if round_number == max_rounds:
+        if round_number - split_rounds == max_rounds:
             raise RefinementError(f"interpolation bound not met after {max_rounds} rounds: {summary}", worst)
         index_1 = sorted(set(index_1) | new_1)
         index_2 = sorted(set(index_2) | new_2)

@@ -12,6 +12,8 @@ ALF_SUFFIXES = (".alf",)
 
 def read_file(path) -> Library:
     path = Path(path)
+    if path.is_dir():
+        raise FunctionError(f"{path} is a folder, not a Liberty or ALF file")
     suffix = path.suffix.lower()
     if suffix in LIBERTY_SUFFIXES:
         from .liberty import read_liberty
@@ -34,6 +36,8 @@ def table(header: tuple[str, ...], rows: list[tuple]) -> list[str]:
 
 def describe(cell: Cell) -> list[str]:
     lines = [f"cell {cell.name} ({cell.kind}, {cell.source})", ""]
+    if not cell.pins:
+        return lines + ["no signal pins"]
 
     # PINS
     forces: dict[str, list[str]] = {}

@@ -16,6 +16,8 @@ def read_source(path, form: str) -> str:
     """Text of a Liberty or ALF file. A byte that is not UTF-8 is taken only inside a comment,
     where vendor files carry latin-1 copyright signs, and is read there as U+FFFD."""
     path = Path(path)
+    if path.is_dir():
+        raise FunctionError(f"{form} file {path} is a folder")
     if not path.is_file():
         raise FunctionError(f"{form} file {path} is missing")
     try:

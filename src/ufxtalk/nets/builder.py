@@ -3,7 +3,7 @@ from bisect import bisect_left
 from dataclasses import dataclass, field
 
 from ..errors import NetError
-from . import corners
+from ..tech import corners
 from .record import MARGIN
 from .section import CrossSection
 from .spans import Span, cut_points, cut_spans, wire_of

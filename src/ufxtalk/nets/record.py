@@ -6,8 +6,9 @@ from functools import lru_cache
 from pathlib import Path
 
 from ..errors import NetError
-from . import itf, lef
-from .magic import LAYERS
+from ..files import read_text
+from ..tech import itf, lef
+from ..tech.magic import LAYERS
 
 SUBSTRATE = "substrate"
 MOST_AGGRESSORS = 3
@@ -154,12 +155,9 @@ def load_record(path, kit):
 
 def read_record(path, stack, rules, pins):
     path = Path(path)
-    try:
-        text = path.read_bytes().decode("utf-8")
-    except OSError as error:
-        raise NetError(f"{path}: cannot be read ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise NetError(f"{path}: not UTF-8 text") from None
+    text = read_text(path, NetError, "record")
+    if not text.strip():
+        raise NetError(f"{path}: the file is empty")
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

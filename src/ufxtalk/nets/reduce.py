@@ -103,9 +103,7 @@ def reduce_net(net):
 
 def grounded_spef(spef, name):
     """A net of a read SPEF, each coupling capacitor taken to ground on this net's side."""
-    if name not in spef.nets:
-        raise NetError(f"{spef.path}: the file holds no net {name}")
-    net = spef.nets[name]
+    net = spef.net(name)
     capacitance = dict.fromkeys(net.nodes(), 0.0)
     for node, value in net.ground.items():
         capacitance[node] += value

@@ -1,6 +1,12 @@
 from ..function.report import table
-from . import corners
+from ..tech import corners
 from .record import edge_spacing
+from .reduce import grounded_spef, reduce_net
+from .spef_writer import spef_names
+
+# SPEF pin kind and direction to role, as grounded_spef takes them
+FLOW_ROLES = {("I", "O"): "driver", ("P", "I"): "driver", ("I", "I"): "receiver", ("P", "O"): "receiver"}
+ROLE_ORDER = ("driver", "receiver", "bidirectional")
 
 
 def _table(header, rows):
@@ -11,12 +17,6 @@ def _pair(pair):
     return "-".join(sorted(pair))
 
 
-def _place(wire, victim):
-    if wire.name == victim.name:
-        return "victim"
-    return f"{wire.centre - victim.centre:+.3f}"
-
-
 def spans_lines(network, changes):
     record = network.record
     lines = [f"spans (per um at {network.corner}, field solution at printed width, over {record.below})"]
@@ -24,7 +24,8 @@ def spans_lines(network, changes):
         section = load.span.section
         victim = section.wires[0]
         lines.append(f"span {load.start:g} to {load.end:g} um")
-        rows = [[wire.name, wire.layer, f"{wire.width:g}", _place(wire, victim), f"{load.ground[wire.name]:.2f}"]
+        rows = [[wire.name, wire.layer, f"{wire.width:g}",
+                 f"{wire.centre - victim.centre:+.3f}", f"{load.ground[wire.name]:.2f}"]
                 for wire in section.wires]
         lines += _table(["wire", "layer", "width um", "centre um", "ground aF/um"], rows)
         if load.coupling:
@@ -94,12 +95,14 @@ def compare_lines(network, rules, path, stack):
 
 
 def network_lines(network):
-    lines = [f"network at {network.corner} ({len(network.nodes)} nodes)"]
-    rows = [["R", first, second, f"{ohms:.4f} ohm"] for first, second, ohms in network.resistors]
-    rows += [["C", node, "0", f"{value:.5f} fF"] for node, value in network.ground.items() if value]
-    rows += [["CC", first, second, f"{value:.5f} fF"] for (first, second), value in network.coupling.items()]
-    rows += [["pin", pin.node, f"{pin.instance}/{pin.pin} ({pin.cell})", pin.role] for pin in network.pins]
-    return lines + _table(["kind", "node", "node", "value"], rows)
+    names = spef_names(network)
+    lines = [f"network at {network.corner} ({len(network.nodes)} nodes, named as in the SPEF)"]
+    rows = [["R", names[first], names[second], f"{ohms:.4f} ohm"] for first, second, ohms in network.resistors]
+    rows += [["C", names[node], "0", f"{value:.5f} fF"] for node, value in network.ground.items() if value]
+    rows += [["CC", names[first], names[second], f"{value:.5f} fF"]
+             for (first, second), value in network.coupling.items()]
+    rows += [["pin", names[pin.node], pin.cell, pin.role] for pin in network.pins]
+    return lines + _table(["kind", "node", "node or cell", "value or role"], rows)
 
 
 def reduction_lines(reductions, where, names=None):
@@ -116,31 +119,73 @@ def reduction_lines(reductions, where, names=None):
 
 
 def pin_names(network):
-    """Pins as SPEF names them."""
-    return {pin.node: f"{pin.instance}:{pin.pin}" for pin in network.pins}
+    """Nodes and pins as our SPEF names them."""
+    return spef_names(network)
 
 
-def flow_lines(network, reductions, flow, flow_reductions):
+def _pin_list(pins):
+    parts = []
+    for role in ROLE_ORDER:
+        named = sorted(name for name, given in pins if given == role)
+        if named:
+            parts.append(f"{role}{'s' if len(named) > 1 else ''} {', '.join(named)}")
+    return " and ".join(parts) or "no pins"
+
+
+def flow_pins(net):
+    """(name, role) of each pin of a flow SPEF net."""
+    return {(pin.name, FLOW_ROLES.get((pin.kind, pin.direction), "bidirectional")) for pin in net.pins}
+
+
+def record_pins(network, name):
+    """(name, role) of each pin of one of our nets, named as our SPEF names them."""
+    names = spef_names(network)
+    return {(names[pin.node], pin.role) for pin in network.pins if pin.net == name}
+
+
+def flow_pin_keys(net, delimiter):
+    """(instance, pin, role) of each pin of a flow SPEF net, with no instance for a port."""
+    keys = set()
+    for pin in net.pins:
+        instance, _, name = pin.name.rpartition(delimiter) if pin.kind == "I" else (None, None, pin.name)
+        keys.add((instance, name, FLOW_ROLES.get((pin.kind, pin.direction), "bidirectional")))
+    return keys
+
+
+def record_pin_keys(network, name):
+    """(instance, pin, role) of each pin of one of our nets."""
+    return {(pin.instance, pin.pin, pin.role) for pin in network.pins if pin.net == name}
+
+
+def flow_lines(network, reductions, flow):
     """The flow SPEF's values of the record's nets beside ours, which are the ones used."""
     totals = network.totals()
-    lines = [f"flow SPEF {flow.path} beside ours at {network.corner} (ours, from the record, are used)"]
+    lines = [f"flow SPEF {flow.path} names no corner (a SPEF carries none), so its values are set beside ours "
+             f"at {network.corner} as they are (ours, from the record, are used)"]
     rows = []
+    matched = {}
     for wire in network.record.wires:
         if wire.name not in flow.nets:
             lines.append(f"  the flow SPEF holds no net {wire.name}, so nothing of it is compared")
             continue
         net = flow.nets[wire.name]
-        ours = totals[wire.name]
-        rows.append([wire.name, f"{sum(ohms for _, _, ohms in net.resistors):.2f}", f"{ours.resistance:.2f}",
-                     f"{sum(net.ground.values()):.2f}", f"{ours.ground:.2f}",
-                     f"{sum(flow.coupling_totals(wire.name).values()):.2f}", f"{sum(ours.coupling.values()):.2f}"])
+        # Instance and pin are compared apart, because the flow file may take another *DELIMITER than ours.
+        if flow_pin_keys(net, flow.delimiter) != record_pin_keys(network, wire.name):
+            lines.append(f"  net {wire.name}: the names match and the pins do not (flow {_pin_list(flow_pins(net))} "
+                         f"against ours {_pin_list(record_pins(network, wire.name))}), so nothing of it is compared")
+            continue
+        matched[wire.name] = reduce_net(grounded_spef(flow, wire.name))
+        total = totals[wire.name]
+        rows.append([wire.name, f"{sum(ohms for _, _, ohms in net.resistors):.2f}", f"{total.resistance:.2f}",
+                     f"{sum(net.ground.values()):.2f}", f"{total.ground:.2f}",
+                     f"{sum(flow.coupling_totals(wire.name).values()):.2f}", f"{sum(total.coupling.values()):.2f}"])
     if rows:
         lines += _table(["net", "R ohm flow", "R ohm ours", "ground fF flow", "ground fF ours",
                          "coupling fF flow", "coupling fF ours"], rows)
     rows = []
     for reduction in reductions:
-        if reduction.net in flow_reductions:
-            theirs = flow_reductions[reduction.net]
+        if reduction.net in matched:
+            theirs = matched[reduction.net]
             rows.append([reduction.net, f"{theirs.c1:.3f}", f"{reduction.c1:.3f}", f"{theirs.r:.2f}",
                          f"{reduction.r:.2f}", f"{theirs.c2:.3f}", f"{reduction.c2:.3f}"])
     if rows:

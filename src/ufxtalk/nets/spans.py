@@ -32,6 +32,8 @@ def cut_points(values):
 def cut_spans(record):
     victim = record.victim
     points = cut_points([0.0, victim.length] + [end for aggressor in record.aggressors for end in aggressor.span])
+    # A span end just short of the victim's end is merged into it, and the victim keeps its length.
+    points[-1] = victim.length
 
     pieces = []
     for start, end in zip(points, points[1:]):

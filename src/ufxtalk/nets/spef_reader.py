@@ -1,5 +1,6 @@
 import math
 import re
+from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -86,10 +87,26 @@ class Spef:
     path: Path
     design: str
     units: dict             # letter -> (multiplier, unit word) as read
-    nets: dict              # name -> SpefNet, in file order
+    nets: dict              # name -> SpefNet of every net kept, in file order
+    names: dict = None      # every net of the file -> line of its *D_NET
+    not_made: list = field(default_factory=list)        # one line for each check that needs a net not kept
+    delimiter: str = ":"    # between instance and pin in the file's names
     _owners: dict = field(default=None, init=False, repr=False, compare=False)
     _by_net: dict = field(default=None, init=False, repr=False, compare=False)
     _coupling_lines: dict = field(default_factory=dict, init=False, repr=False, compare=False)
+    _outside: dict = field(default_factory=dict, init=False, repr=False, compare=False)    # node -> net not kept
+    _partial: dict = field(default_factory=dict, init=False, repr=False, compare=False)    # net -> a lister not kept
+
+    def __post_init__(self):
+        if self.names is None:
+            self.names = {name: net.line for name, net in self.nets.items()}
+
+    def net(self, name):
+        if name in self.nets:
+            return self.nets[name]
+        if name in self.names:
+            raise NetError(f"{self.path}:{self.names[name]}: net {name} is in the file, but this read did not keep it")
+        raise NetError(f"{self.path}: the file holds no net {name}")
 
     def net_of(self, node):
         if self._owners is None:
@@ -98,10 +115,12 @@ class Spef:
                 for name in net.nodes():
                     owners.setdefault(name, net.name)
             self._owners = owners
-        try:
+        if node in self._owners:
             return self._owners[node]
-        except KeyError:
-            raise NetError(f"{self.path}: node {node} is on no net of the file") from None
+        if node in self._outside:
+            return self._outside[node]
+        kept = "of the file" if len(self.nets) == len(self.names) else "that this read kept"
+        raise NetError(f"{self.path}: node {node} is on no net {kept}")
 
     def coupling_totals(self, name):
         totals = {}
@@ -113,8 +132,11 @@ class Spef:
     def couplings(self, name):
         """(own node, other node) -> fF for every capacitor between net name and another net,
         whichever of the two nets lists it."""
-        if name not in self.nets:
-            raise NetError(f"{self.path}: the file holds no net {name}")
+        self.net(name)
+        if name in self._partial:
+            raise NetError(f"{self.path}: net {name} was kept only as a coupled net, and net {self._partial[name]}, "
+                           "which this read did not keep, may list capacitors to it, so its couplings are not known "
+                           "in full")
         return dict(self._coupling_index().get(name, {}))
 
     def _coupling_index(self):
@@ -199,13 +221,41 @@ class _Net:
     resistors: list = field(default_factory=list)       # (node, node, ohm, line)
     part: str | None = None
     ids: set = field(default_factory=set)
+    skimmed: bool = False   # its pins were taken in the pass over the file
+
+
+class _Skim:
+    """A net that the pass over the file reads only for its name, pins and couplings."""
+    __slots__ = ("name", "line", "part", "owners", "prefixes")
+
+    def __init__(self, name, line):
+        self.name, self.line, self.part = name, line, None
+        self.owners = set()     # nets of the pins its capacitors reach, where the pin came earlier
+        self.prefixes = set()   # names ahead of the delimiter of every other node its capacitors reach
+
+
+def _lines(file, offset, number):
+    """(line number, byte offset, text) of each line of a binary file from offset on."""
+    file.seek(offset)
+    for raw in file:
+        try:
+            text = raw.decode("utf-8")
+        except UnicodeDecodeError as error:
+            raise NetError(f"{file.name}:{number}: the SPEF file is not UTF-8 text "
+                           f"(byte 0x{raw[error.start]:02x})") from None
+        if text.endswith("\n"):
+            text = text[:-1]
+        yield number, offset, text
+        number += 1
+        offset += len(raw)
 
 
 class _Reader:
-    def __init__(self, path, lines):
+    def __init__(self, path, wanted=None):
         self.path = path
-        self.lines = lines
+        self.wanted = wanted        # None keeps every net
         self.number = 0
+        self.text = ""
         self.header = {}            # keyword -> (tokens, line)
         self.header_checked = False
         self.scales = {}
@@ -217,11 +267,25 @@ class _Reader:
         self.nets = {}
         self.net = None
         self.pins = {}              # pin -> net name
+        self.places = {}            # every net -> (line, byte offset) of its *D_NET
+        self.skim = None
+        self.listers = defaultdict(set)     # net -> skimmed nets that list a capacitor to one of its earlier pins
+        self.unresolved = defaultdict(set)  # name ahead of a node's delimiter -> skimmed nets that list one
+        self.instances = None               # names ahead of the delimiter of every pin, after the pass
+        self.reached = {}                   # skimmed net -> nets its capacitors reach, once read again
 
     # MESSAGES
 
     def fail_at(self, number, problem):
-        raise NetError(f"{self.path}:{number}: {problem} in line '{self.lines[number - 1].strip()}'")
+        text = self.text if number == self.number else self.line_text(number)
+        raise NetError(f"{self.path}:{number}: {problem} in line '{text.strip()}'")
+
+    def line_text(self, number):
+        with open(self.path, "rb") as file:
+            for index, raw in enumerate(file, 1):
+                if index == number:
+                    return raw.decode("utf-8", "replace")
+        return ""
 
     def fail(self, problem):
         self.fail_at(self.number, problem)
@@ -265,29 +329,33 @@ class _Reader:
 
     def read(self):
         started = False
-        for self.number, raw in enumerate(self.lines, start=1):
-            tokens = _tokens(raw)
-            if not tokens:
-                continue
-            if tokens[-1].startswith('"') and (len(tokens[-1]) < 2 or not tokens[-1].endswith('"')):
-                self.fail("quoted string has no closing quote")
-            if not started and tokens[0] != "*SPEF":
-                self.fail("the file does not begin with *SPEF")
-            started = True
-            if self.net is not None:
-                self.net_statement(tokens)
-            else:
-                self.statement(tokens)
+        with open(self.path, "rb") as file:
+            for self.number, offset, self.text in _lines(file, 0, 1):
+                tokens = _tokens(self.text)
+                if not tokens:
+                    continue
+                if tokens[-1].startswith('"') and (len(tokens[-1]) < 2 or not tokens[-1].endswith('"')):
+                    self.fail("quoted string has no closing quote")
+                if not started and tokens[0] != "*SPEF":
+                    self.fail("the file does not begin with *SPEF")
+                started = True
+                if self.skim is not None:
+                    self.skim_statement(tokens)
+                elif self.net is not None:
+                    self.net_statement(tokens)
+                else:
+                    self.statement(tokens, offset)
 
         if not started:
             raise NetError(f"{self.path}: the SPEF file is empty")
-        if self.net is not None:
-            self.fail_at(self.net.line, f"net {self.net.name} has no *END")
+        if self.net is not None or self.skim is not None:
+            unended = self.net or self.skim
+            self.fail_at(unended.line, f"net {unended.name} has no *END")
         self.check_header()
-        if not self.nets:
+        if not self.places:
             raise NetError(f"{self.path}: the SPEF file holds no *D_NET section")
 
-    def statement(self, tokens):
+    def statement(self, tokens, offset):
         first = tokens[0]
         if first in REFUSED:
             self.fail(REFUSED[first])
@@ -297,7 +365,7 @@ class _Reader:
             self.check_header()
             self.enter(first)
             if first == "*D_NET":
-                return self.open_net(tokens)
+                return self.open_net(tokens, offset)
             return self.open_section(first, tokens)
         if self.section == "*NAME_MAP" and INDEX.fullmatch(first):
             return self.name_entry(tokens)
@@ -448,25 +516,33 @@ class _Reader:
 
     # NETS
 
-    def open_net(self, tokens):
+    def open_net(self, tokens, offset):
         if len(tokens) != 3:
             self.fail("*D_NET takes a net name and its total capacitance")
         name = self.name(tokens[1])
-        total = self.value(tokens[2], "C", "total capacitance")
-        if name in self.nets:
-            self.fail(f"net {name} has a second *D_NET, the first is at line {self.nets[name].line}")
-        self.net = self.nets[name] = _Net(name, total, self.number)
+        keep = self.wanted is None or name in self.wanted
+        total = self.value(tokens[2], "C", "total capacitance") if keep else None
+        if name in self.places:
+            self.fail(f"net {name} has a second *D_NET, the first is at line {self.places[name][0]}")
+        self.places[name] = (self.number, offset)
+        if keep:
+            self.net = self.nets[name] = _Net(name, total, self.number)
+        else:
+            self.skim = _Skim(name, self.number)
+
+    def enter_part(self, net, first, tokens):
+        if len(tokens) != 1:
+            self.fail(f"{first} takes nothing after it")
+        if net.part is not None and NET_PARTS.index(first) <= NET_PARTS.index(net.part):
+            self.fail(f"{first} follows {net.part} in net {net.name}, where the order is *CONN, *CAP, *RES, "
+                      "each at most once")
+        net.part = first
 
     def net_statement(self, tokens):
         net = self.net
         first = tokens[0]
         if first in NET_PARTS:
-            if len(tokens) != 1:
-                self.fail(f"{first} takes nothing after it")
-            if net.part is not None and NET_PARTS.index(first) <= NET_PARTS.index(net.part):
-                self.fail(f"{first} follows {net.part} in net {net.name}, where the order is *CONN, *CAP, *RES, "
-                          "each at most once")
-            net.part = first
+            self.enter_part(net, first, tokens)
             net.ids = set()
         elif first == "*END":
             if len(tokens) != 1:
@@ -490,8 +566,7 @@ class _Reader:
         else:
             self.fail(f"unparsed line in the {net.part or '*D_NET'} of net {net.name}")
 
-    def pin(self, tokens):
-        net = self.net
+    def pin_entry(self, tokens):
         if len(tokens) < 3:
             self.fail(f"{tokens[0]} takes a pin name and a direction")
         name = self.name(tokens[1])
@@ -502,11 +577,32 @@ class _Reader:
             instance, _, pin = name.rpartition(self.delimiter)
             if not instance or not pin:
                 self.fail(f"instance pin {name} is not INSTANCE{self.delimiter}PIN")
+        return name, attributes
+
+    def add_pin(self, name, net_name):
         if name in self.pins:
-            owner = self.nets[self.pins[name]]
-            line = next(pin.line for pin in owner.pins if pin.name == name)
-            self.fail(f"pin {name} is listed a second time, first in net {owner.name} at line {line}")
-        self.pins[name] = net.name
+            owner = self.pins[name]
+            self.fail(f"pin {name} is listed a second time, first in net {owner} at line {self.pin_line(owner, name)}")
+        self.pins[name] = net_name
+
+    def pin_line(self, net_name, pin):
+        if net_name in self.nets:
+            for listed in self.nets[net_name].pins:
+                if listed.name == pin:
+                    return listed.line
+        line, offset = self.places[net_name]
+        with open(self.path, "rb") as file:
+            for number, _, text in _lines(file, offset, line):
+                tokens = _tokens(text)
+                if tokens[:1] in (["*I"], ["*P"]) and len(tokens) > 1 and self.name(tokens[1]) == pin:
+                    return number
+        return line
+
+    def pin(self, tokens):
+        net = self.net
+        name, attributes = self.pin_entry(tokens)
+        if not net.skimmed:
+            self.add_pin(name, net.name)
         net.pins.append(SpefPin(name, tokens[0][1], tokens[2], attributes.get("*D"), self.number))
 
     def internal_node(self, tokens):
@@ -545,13 +641,153 @@ class _Reader:
             value = self.value(tokens[3], "C", "capacitance")
             net.coupling.append((self.name(tokens[1]), self.name(tokens[2]), value, self.number))
 
+    # NETS PASSED OVER
+
+    def skim_statement(self, tokens):
+        skim = self.skim
+        first = tokens[0]
+        if first[0] != "*":
+            if skim.part == "*CAP" and len(tokens) == 4:
+                self.skim_coupling(skim, tokens[1], tokens[2])
+            return
+        if first in NET_PARTS:
+            self.enter_part(skim, first, tokens)
+        elif first == "*END":
+            if len(tokens) != 1:
+                self.fail("*END takes nothing after it")
+            for owner in skim.owners:
+                self.listers[owner].add(skim.name)
+            for prefix in skim.prefixes:
+                self.unresolved[prefix].add(skim.name)
+            self.skim = None
+        elif first in REFUSED:
+            self.fail(REFUSED[first])
+        elif first in ("*P", "*I", "*N"):
+            if skim.part != "*CONN":
+                self.fail(f"{first} lies outside the *CONN of net {skim.name}")
+            if first != "*N":
+                self.add_pin(self.pin_entry(tokens)[0], skim.name)
+        elif first == "*D_NET":
+            self.fail(f"*D_NET inside net {skim.name}, whose *END is missing")
+        elif KEYWORD.fullmatch(first):
+            self.fail(f"unknown keyword {first} inside net {skim.name}")
+        else:
+            self.fail(f"unparsed line in the {skim.part or '*D_NET'} of net {skim.name}")
+
+    def skim_coupling(self, skim, *tokens):
+        # A node that is no pin yet is an internal node or a pin listed further on. Only the name ahead
+        # of its delimiter is kept, and the pins it could be are told apart after the pass.
+        for token in tokens:
+            node = self.name(token) if token[0] in '*"' or "\\" in token else token
+            owner = self.pins.get(node)
+            if owner is None:
+                skim.prefixes.add(node.rpartition(self.delimiter)[0])
+            elif owner != skim.name:
+                skim.owners.add(owner)
+
+    def reached_by(self, name):
+        """Nets other than its own that the capacitors of a skimmed net reach, with every pin known."""
+        if name not in self.reached:
+            owners = set()
+            line, offset = self.places[name]
+            part = None
+            with open(self.path, "rb") as file:
+                for self.number, _, self.text in _lines(file, offset, line):
+                    tokens = _tokens(self.text)
+                    if not tokens:
+                        continue
+                    if tokens[0] == "*END":
+                        break
+                    if tokens[0] in NET_PARTS:
+                        part = tokens[0]
+                    elif part == "*CAP" and len(tokens) == 4:
+                        owners |= {self.owner(self.name(token)) for token in tokens[1:3]}
+            self.reached[name] = owners - {name, None}
+        return self.reached[name]
+
+    # NETS KEPT
+
+    def coupled_owners(self, net):
+        owners = {self.owner(node) for first, second, _, _ in net.coupling for node in (first, second)}
+        return owners - {net.name, None}
+
+    def listers_of(self, net):
+        """Skimmed nets that list a capacitor to the net."""
+        if self.instances is None:
+            self.instances = {pin.rpartition(self.delimiter)[0] for pin in self.pins}
+        found = set(self.listers.get(net.name, ()))
+        maybe = set()
+        own = self.unresolved.get(net.name, set())
+        if net.name in self.instances:
+            maybe |= own
+        else:
+            found |= own
+        for pin in net.pins:
+            maybe |= self.unresolved.get(pin.name.rpartition(self.delimiter)[0], set())
+        found |= {name for name in maybe - found - {net.name} if net.name in self.reached_by(name)}
+        return found - {net.name}
+
+    def gather(self):
+        """Read again the skimmed nets that may couple to a wanted net, and keep those that do."""
+        wanted = set(self.nets)
+        candidates = set()
+        for net in list(self.nets.values()):
+            candidates |= self.coupled_owners(net) | self.listers_of(net)
+        with open(self.path, "rb") as file:
+            for name in sorted(candidates - wanted, key=lambda name: self.places[name][1]):
+                self.reread(file, name)
+
+        coupled = set()
+        for name, net in self.nets.items():
+            owners = self.coupled_owners(net)
+            if name in wanted:
+                coupled |= owners
+            elif owners & wanted:
+                coupled.add(name)
+        kept = (wanted | coupled) & set(self.nets)
+        self.nets = {name: self.nets[name] for name in sorted(kept, key=lambda name: self.places[name][0])}
+
+    def reread(self, file, name):
+        line, offset = self.places[name]
+        for self.number, _, self.text in _lines(file, offset, line):
+            tokens = _tokens(self.text)
+            if not tokens:
+                continue
+            if self.net is None:
+                total = self.value(tokens[2], "C", "total capacitance")
+                self.net = self.nets[name] = _Net(name, total, line, skimmed=True)
+                continue
+            self.net_statement(tokens)
+            if self.net is None:
+                return
+
+    def not_made(self):
+        """Checks of the coupled nets that would need a net this read did not keep, and the nets that nets
+        not kept may list capacitors to, each with the first of those."""
+        lines, partial = [], {}
+        for name, net in self.nets.items():
+            if self.wanted is None or name in self.wanted:
+                continue
+            outside = sorted(self.coupled_owners(net) - set(self.nets))
+            listers = sorted(self.listers_of(net) - set(self.nets))
+            if outside:
+                lines.append(f"{self.path}:{net.line}: not made: the check of the other ends of the coupling "
+                             f"capacitors from net {name} to {_few(outside)}, because this read did not keep "
+                             f"{'it' if len(outside) == 1 else 'them'}")
+            if listers:
+                partial[name] = listers[0]
+                lines.append(f"{self.path}:{net.line}: not made: the check of the *D_NET total of net {name} "
+                             f"against its capacitors, because {_few(listers)}, which this read did not keep, may "
+                             "list capacitors to it")
+        return lines, partial
+
     # CHECKS
 
     def owner(self, node):
         if node in self.pins:
             return self.pins[node]
         prefix, separator, suffix = node.rpartition(self.delimiter)
-        if separator and suffix and prefix in self.nets:
+        if separator and suffix and prefix in self.places:
             return prefix
         return None
 
@@ -564,7 +800,7 @@ class _Reader:
                                f"{net.name}{self.delimiter}k")
         self.fail_at(line, f"net {net.name}: node {node} is on net {owner}")
 
-    def check_net(self, net):
+    def check_net(self, net, coupled_nodes, partial):
         """Node ownership and connection of one net. Returns its couplings as (own, other, fF, line)."""
         for node, line in net.internal.items():
             if node in self.pins:
@@ -618,14 +854,36 @@ class _Reader:
             anchor = next(iter(first_line))
             for node, line in first_line.items():
                 if root(node) != root(anchor):
-                    self.fail_at(line, f"net {net.name}: node {node} is dangling, with no resistor path to {anchor}")
+                    dangling = f"node {node} is dangling, with no resistor path to {anchor}"
+                    stub = None if net.name in partial else self.lone_node(net, coupled_nodes)
+                    if stub:
+                        self.fail_at(stub[1], f"net {net.name}: resistor to node {stub[0]}, which no pin, *N node, "
+                                              f"capacitor or other resistor of the net names, and {dangling}")
+                    self.fail_at(line, f"net {net.name}: {dangling}")
         return couplings
 
+    def lone_node(self, net, coupled_nodes):
+        """The first node that one resistor names and no other line of the kept nets, with that resistor's line.
+        A stub like that reads, and where the net falls apart it is the likeliest mistyped name."""
+        named = {pin.name for pin in net.pins} | set(net.internal) | {node for node, _, _ in net.ground}
+        ends = {}
+        for first, second, _, _ in net.resistors:
+            for node in (first, second):
+                ends[node] = ends.get(node, 0) + 1
+        for first, second, _, line in net.resistors:
+            for node in (first, second):
+                if ends[node] == 1 and node not in named and node not in coupled_nodes:
+                    return node, line
+        return None
+
     def spef(self):
+        not_made, partial = self.not_made()
+        coupled_nodes = {node for net in self.nets.values() for first, second, _, _ in net.coupling
+                         for node in (first, second)}
         built = {}
         coupling_lines = {}
         for net in self.nets.values():
-            couplings = self.check_net(net)
+            couplings = self.check_net(net, coupled_nodes, partial)
             ground = {}
             for node, value, _ in net.ground:
                 ground[node] = ground.get(node, 0.0) + value
@@ -638,20 +896,29 @@ class _Reader:
 
         # OTHER ENDS OF COUPLING
         node_sets = {name: set(net.nodes()) for name, net in built.items()}
+        outside = {}
         for net in built.values():
             for own, other in net.coupling:
-                other_net = built[self.owner(other)]
-                if other not in node_sets[other_net.name]:
+                owner = self.owner(other)
+                if owner not in built:
+                    outside[other] = owner
+                    continue
+                if other not in node_sets[owner]:
                     self.fail_at(coupling_lines[(net.name, own, other)],
                                  f"net {net.name}: coupling capacitor to node {other}, which is no node of net "
-                                 f"{other_net.name}")
+                                 f"{owner}")
 
-        spef = Spef(self.path, self.design(), self.units(), built)
+        spef = Spef(self.path, self.design(), self.units(), built,
+                    {name: line for name, (line, _) in self.places.items()}, not_made, self.delimiter)
         spef._coupling_lines = coupling_lines
+        spef._outside = outside
+        spef._partial = partial
         spef._coupling_index()
 
         # TOTALS
         for net in built.values():
+            if net.name in partial:
+                continue
             capacitors = sum(net.ground.values()) + sum(spef.coupling_totals(net.name).values())
             if abs(net.total - capacitors) > max(RELATIVE_TOLERANCE * capacitors, ABSOLUTE_TOLERANCE):
                 self.fail_at(net.line, f"net {net.name}: *D_NET total {net.total:.6g} fF differs from the sum of "
@@ -659,17 +926,25 @@ class _Reader:
         return spef
 
 
-def read_spef(path):
+def _few(names, shown=3):
+    listed = ", ".join(names[:shown])
+    more = f" and {len(names) - shown} more" if len(names) > shown else ""
+    return f"net{'s' if len(names) > 1 else ''} {listed}{more}"
+
+
+def read_spef(path, nets=None):
+    """The SPEF file, checked. With nets (names as unescape gives them), the nets kept are those and the
+    nets coupled to them, whichever of the two lists the capacitor. The others are passed over for their
+    names, pins and couplings only, so they are not checked, and any check of a kept net that needs one
+    of them is listed in not_made."""
     path = Path(path)
     if not path.is_file():
         raise NetError(f"SPEF file {path} is missing")
-    data = path.read_bytes()
+    reader = _Reader(path, None if nets is None else set(nets))
     try:
-        text = data.decode("utf-8")
-    except UnicodeDecodeError as error:
-        line = data[:error.start].count(b"\n") + 1
-        raise NetError(f"{path}:{line}: the SPEF file is not UTF-8 text (byte 0x{data[error.start]:02x})") from None
-
-    reader = _Reader(path, text.split("\n"))
-    reader.read()
+        reader.read()
+        if nets is not None:
+            reader.gather()
+    except OSError as error:
+        raise NetError(f"SPEF file {path} cannot be read ({error.strerror or error})") from None
     return reader.spef()

@@ -5,8 +5,8 @@ from pathlib import Path
 
 from ufxtalk import kit as kitfacts
 from ufxtalk.nets.builder import build_network, net_of
-from ufxtalk.nets.magic import magic_extract_path, read_magic_styles
-from ufxtalk.nets.rcx import rcx_rules_path, read_rcx_rules
+from ufxtalk.tech.magic import magic_extract_path, read_magic_styles
+from ufxtalk.tech.rcx import rcx_rules_path, read_rcx_rules
 from ufxtalk.nets.record import edge_spacing, kit_tech, read_record
 from ufxtalk.nets.section import solve_section
 from ufxtalk.nets.spef_writer import spef_text

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from ufxtalk.errors import NetError
-from ufxtalk.nets.itf import itf_path, read_itf
+from ufxtalk.tech.itf import itf_path, read_itf
 
 CASES = Path(__file__).parent / "cases" / "nets" / "tech"
 

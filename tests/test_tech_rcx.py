@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from ufxtalk.errors import NetError
-from ufxtalk.nets.rcx import rcx_rules_path, read_rcx_rules
+from ufxtalk.tech.rcx import rcx_rules_path, read_rcx_rules
 
 CASES = Path(__file__).parent / "cases" / "nets" / "tech"
 

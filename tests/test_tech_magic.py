@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from ufxtalk.errors import NetError
-from ufxtalk.nets.magic import (HIGH, LAYERS, LOW, NOMINAL, VIAS, magic_extract_path,
+from ufxtalk.tech.magic import (HIGH, LAYERS, LOW, NOMINAL, VIAS, magic_extract_path,
                                 read_magic_styles)
 
 CASES = Path(__file__).parent / "cases" / "nets" / "tech"

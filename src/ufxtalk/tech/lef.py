@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..errors import NetError
+from ..files import read_text
 
 
 @dataclass(frozen=True)
@@ -37,7 +38,7 @@ def _lines(path, what):
     path = Path(path)
     if not path.is_file():
         raise NetError(f"{what} {path} is missing")
-    return path, [line.split("#", 1)[0] for line in path.read_text().splitlines()]
+    return path, [line.split("#", 1)[0] for line in read_text(path, NetError, "tech LEF").splitlines()]
 
 
 def _number(text, where):

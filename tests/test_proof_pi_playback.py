@@ -5,10 +5,10 @@ import pytest
 
 from ufxtalk.characterise.runner import render
 from ufxtalk.errors import NetError, SimulationError
-from ufxtalk.nets import playback
+from ufxtalk.proof import pi_playback as playback
 from ufxtalk.nets.builder import build_network
-from ufxtalk.nets.magic import magic_extract_path, read_magic_styles
-from ufxtalk.nets.playback import DECK, PiPlayback, misses, plan, play, play_pi, worst
+from ufxtalk.tech.magic import magic_extract_path, read_magic_styles
+from ufxtalk.proof.pi_playback import DECK, PiPlayback, misses, plan, play, play_pi, worst
 from ufxtalk.nets.record import kit_tech, load_record
 from ufxtalk.nets.reduce import GroundedNet, grounded, reduce_net
 from ufxtalk.nets.section import solve_section

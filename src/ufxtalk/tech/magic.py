@@ -3,6 +3,7 @@ import re
 from pathlib import Path
 
 from ..errors import NetError
+from ..files import read_text
 
 NOMINAL, HIGH, LOW = "nominal", "hrhc", "lrlc"
 STYLE_VARIANTS = {NOMINAL: "", HIGH: "hrhc", LOW: "lrlc"}   # style -> Magic variant
@@ -57,7 +58,7 @@ def _statements(path):
     """(line number, words) of the extract section, comments dropped and continued lines joined."""
     statements = []
     pending, start = [], None
-    for number, raw in enumerate(path.read_text().splitlines(), start=1):
+    for number, raw in enumerate(read_text(path, NetError, "Magic tech file").splitlines(), start=1):
         line = raw.split("#", 1)[0].rstrip()
         continued = line.endswith("\\")
         words = line.rstrip("\\").split()

@@ -9,8 +9,8 @@ from pathlib import Path
 from .. import kit as kitfacts
 from ..errors import NetError
 from ..files import prepare_folder, write_atomic
-from .spef_reader import unescape
-from .verilog import read_verilog
+from ..nets.spef_reader import unescape
+from ..nets.verilog import read_verilog
 
 SCRIPT = Path(__file__).resolve().parents[3] / "sta" / "spef_read.tcl"
 TIMEOUT = 300           # s, for one OpenSTA run

@@ -4,6 +4,7 @@ import os
 from pathlib import Path
 
 from ..errors import NetError
+from ..files import read_text
 
 LAYER_NAMES = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")   # OpenRCX layers 1..7
 SKIPPED = {"RESOVER", "UNDER", "DIAGUNDER", "OVERUNDER"}
@@ -89,7 +90,8 @@ def read_rcx_rules(path):
     path = Path(path)
     if not path.is_file():
         raise NetError(f"OpenRCX rules file {path} is missing")
-    lines = [(number, line.split()) for number, line in enumerate(path.read_text().splitlines(), start=1)]
+    text = read_text(path, NetError, "OpenRCX rules file")
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), start=1)]
     lines = [(number, words) for number, words in lines if words]
     if not lines:
         raise NetError(f"{path}: the rules file is empty")

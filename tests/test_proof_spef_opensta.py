@@ -5,10 +5,10 @@ import pytest
 
 from ufxtalk import kit as kitfacts
 from ufxtalk.errors import NetError
-from ufxtalk.nets import opensta
+from ufxtalk.proof import opensta
 from ufxtalk.nets.builder import build_network
-from ufxtalk.nets.magic import magic_extract_path, read_magic_styles
-from ufxtalk.nets.opensta import kit_cut_text, liberty_cells, parse_sta_output, read_spef_check
+from ufxtalk.tech.magic import magic_extract_path, read_magic_styles
+from ufxtalk.proof.opensta import kit_cut_text, liberty_cells, parse_sta_output, read_spef_check
 from ufxtalk.nets.record import kit_tech, read_record
 from ufxtalk.nets.section import SectionCapacitance, solve_section
 from ufxtalk.nets.spef_writer import write_spef

@@ -5,6 +5,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from ..errors import NetError
+from ..files import read_text
 
 SPEC_FILE = Path(__file__).with_name("process_spec.toml")
 LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
@@ -63,7 +64,7 @@ def read_process_spec(path):
     if not path.is_file():
         raise NetError(f"process spec file {path} is missing")
     try:
-        data = tomllib.loads(path.read_text())
+        data = tomllib.loads(read_text(path, NetError, "process specification table"))
     except tomllib.TOMLDecodeError as error:
         raise NetError(f"{path}: not TOML ({error})") from None
 

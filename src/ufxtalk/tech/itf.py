@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..errors import NetError
+from ..files import read_text
 
 DIELECTRIC_FIELDS = {"THICKNESS", "ER"}
 CONDUCTOR_FIELDS = {"THICKNESS", "WMIN", "SMIN", "RPSQ"}
@@ -123,7 +124,7 @@ def read_itf(path):
     technology = None
     layers = []         # (kind, name, fields, where), top down as listed
     vias = {}
-    for number, raw in enumerate(path.read_text().splitlines(), start=1):
+    for number, raw in enumerate(read_text(path, NetError, "ITF file").splitlines(), start=1):
         line = raw.strip()
         if not line or line.startswith("$"):
             continue

@@ -3,9 +3,9 @@ import re
 import pytest
 
 from ufxtalk.errors import NetError
-from ufxtalk.nets import corners
-from ufxtalk.nets.itf import itf_path, read_itf
-from ufxtalk.nets.magic import magic_extract_path, read_magic_styles
+from ufxtalk.tech import corners
+from ufxtalk.tech.itf import itf_path, read_itf
+from ufxtalk.tech.magic import magic_extract_path, read_magic_styles
 
 
 @pytest.fixture(scope="module")

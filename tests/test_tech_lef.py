@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from ufxtalk.errors import NetError
-from ufxtalk.nets.lef import MacroPin, read_macro_pins, read_routing_rules, tech_lef_path
+from ufxtalk.tech.lef import MacroPin, read_macro_pins, read_routing_rules, tech_lef_path
 
 CASES = Path(__file__).parent / "cases" / "nets" / "tech"
 

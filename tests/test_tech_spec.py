@@ -5,8 +5,8 @@ import subprocess
 import pytest
 
 from ufxtalk.errors import NetError
-from ufxtalk.nets.itf import itf_path, read_itf
-from ufxtalk.nets.spec import LAYERS, SPEC_FILE, process_spec, read_process_spec, spec_pdf
+from ufxtalk.tech.itf import itf_path, read_itf
+from ufxtalk.tech.spec import LAYERS, SPEC_FILE, process_spec, read_process_spec, spec_pdf
 
 
 @pytest.fixture(scope="module")

@@ -55,10 +55,11 @@ The sign-off is `signoff run signoff/ufxtalk.toml`, run from the project's root 
 | `src/ufxtalk/decks/` | ngspice bench template and the analysis blocks of each deck kind |
 | `src/ufxtalk/characterise/` | runner with watchdog and reuse, deck fields, edge windows, grid refinement, NLDM and three-state arcs, pin capacitance, the driver table and cell loop, the CI sample, the disable playback and progress |
 | `src/ufxtalk/liberty/` | Liberty as a tree of groups and attributes, and the library writer |
-| `src/ufxtalk/nets/` | readers of the ITF stack, the tech LEF, Magic's extraction styles, the OpenRCX rules and our table of process specification figures; the RC corner factors; the field solver and its cache; geometry records, spans, the segmented network and the `net` report; the SPEF writer and reader, the Verilog netlist of a net, the pi and Elmore reduction, its ngspice playback and the OpenSTA read check |
+| `src/ufxtalk/tech/` | the kit's RC technology: readers of the ITF stack, the tech LEF, Magic's extraction styles and the OpenRCX rules, our table of process specification figures, and the RC corner factors |
+| `src/ufxtalk/nets/` | geometry records, spans, cross-sections and the field solver with its store, the segmented network, the SPEF writer and reader, the Verilog netlist of a net, the pi and Elmore reduction and the `net` report |
+| `src/ufxtalk/proof/` | checks against other tools: our tables against the kit's where signoff compares none, the pi played back in ngspice, and OpenSTA's read of our SPEF |
 | `sta/` | OpenSTA scripts (`spef_read.tcl`) |
 | `samples/nets/` | the SPEF of every case net at tt, ss and ff, each naming the command that wrote it |
-| `src/ufxtalk/proof/` | the comparison of our tables with the kit's where signoff compares none |
 | `libraries/` | the committed libraries, stdcell and IO at tt, ss and ff, each naming the command that wrote it |
 | `tests/cases/` | inputs that we wrote: hand circuits, a quick deck, the CI sample, the function-reader cases in Liberty and ALF, the net geometry records (`nets/`), the hand-written SPEF cases of the reader (`nets/spef/`), a flow-style SPEF with its generator (`nets/flow/`) and a SPEF that OpenRCX wrote for a small routed design, with its script and netlist (`nets/openrcx/`, `openroad -exit run.tcl` in that folder) |
 | `tests/fixtures/` | files copied from elsewhere by `tests/fixtures/copy.sh` (the ALF test library) |
@@ -74,7 +75,8 @@ The sign-off is `signoff run signoff/ufxtalk.toml`, run from the project's root 
 - The input is a straight ramp whose 0-100% time is the table slew divided by the kit header's slew threshold span (0.6 for the stdcells, 0.8 for the IO library). Delays and slews are measured by the header's thresholds, as a share of each pin's own swing (iovdd for the pad, vdd elsewhere).
 - Each input edge is its own transient from the DC state, because an internal node of a stack that has not settled moves the next edge's delay (doc/results.md gives the case).
 - The grid starts from the kit's index for each cell and gains points until bilinear interpolation is within 1.5% or 0.6 ps of a simulation at every edge midpoint and cell centre. sg13g2_IOPadIn adds loads of 0.48, 0.8 and 1.3 pF to the kit's index, which stops at 0.24 pF, because its written max_capacitance of 1.3 pF is set by the longest route we support (2 mm of Metal2 between two neighbours).
-- Where several side states make an output edge, every side state has its own `when` arc, and the default arc takes at each grid point the delay of the slowest of them with that side state's transition. The side states of sg13g2_mux2_1 A0 cross over (at tt and 1 fF the state with A1 high is 7 ps slower, and from 23 fF on the one with A1 low is), so no single side state could be the default. Refinement holds the default delays to the interpolation bound as well. The S arc of sg13g2_mux2_1 is non_unate by default and has a positive and a negative `when` arc.
+- Where several side states make an output edge, every side state has its own `when` arc, and the default arc takes at each grid point the delay of the slowest of them with that side state's transition. The side states of sg13g2_mux2_1 A0 cross over (at tt and 1 fF the state with A1 high is 7 ps slower, and from 23 fF on the one with A1 low is), so no single side state could be the default. Refinement holds the default delays to the interpolation bound as well.
+- Near a crossover the default transition jumps from one side state's to the other's, where the delays cross, and no continuous table can follow a jump. Once every table meets the interpolation bound, up to two more refinement rounds split each cell whose corners or check points do not share one slowest side state and whose default transition misses the bound at a check point, across the axis along which the state changes, within the 24-point index. That narrows the band around each crossover but never closes it. `doc/probes/issue24/crossover_bands.md` lists every band of the committed libraries by cell, arc, table and corner with its width and worst error against our own decks, and each band that misses the specification's bound stands on `signoff/pending`. Within a band the default transition can be off by up to 57.85 ps (27%, sg13g2_a21oi_1 B1 fall at tt) or 66% (26.79 ps, sg13g2_mux2_1 S fall at ff), and the splits narrowed most bands two to five times (doc/results.md). The `when` arcs carry each side state's own transition with no jump, so a timer that knows the side state should use them. The S arc of sg13g2_mux2_1 is non_unate by default and has a positive and a negative `when` arc.
 - An enable arc of sg13g2_ebufn_2 holds Z at the opposite rail through a 1 ohm switch that opens 100 ps before the TE_B ramp. A disable arc loads Z with the table's capacitor and 50 kohm to the opposite rail, and its delay ends when Z has moved 10% of vdd from its level before the edge. The delay is negative for slow TE_B ramps, because the driver weakens before TE_B reaches 50%.
 - Pin capacitance is the charge drawn from the input source over each edge divided by the swing, with the output loaded at the middle of the kit's index, under the first side state of the pin's first arc (the other inputs as low as the arc allows). The capacitance of Z is measured the same way with the driver off (TE_B high, A low). signoff does not simulate it, so a test holds it within 3% of the mean small-signal capacitance of AC runs over the swing (4.65 against 4.69 fF at tt).
 - Negative IOPadIn delays at slow rising pad ramps are expected, because the input stage switches near 0.59 V (tt) while the delay is measured from 50% of iovdd. Liberty and OpenSTA take them as they are.
@@ -114,32 +116,59 @@ The sign-off is `signoff run signoff/ufxtalk.toml`, run from the project's root 
 
 ## Coupled nets
 
-`ufxtalk net RECORD... [--corner tt|ss|ff|all] [--compare] [--network] [--flow-spef FILE] [--flow-net NET]...` reads each geometry record, solves the field of every cross-section along the victim, writes the net's SPEF and a Verilog netlist of its cells to `build/nets/CORNER/RECORD.spef` and `.v`, and prints each span's capacitance per um, the totals of resistance, ground and coupling capacitance of every net, each net's driving-point pi and its Elmore delay to each receiver, and with `--network` every resistor, capacitor and pin of the segmented network. With `--compare` it prints the flow's OpenRCX rule values of the victim's layer beside ours (`--rules FILE` names another rules file), and says in one line where there is none.
+`ufxtalk net RECORD... [--corner tt|ss|ff|all] [--compare] [--network] [--flow-spef FILE] [--flow-net NET]...` reads each geometry record, solves the field of every cross-section along the victim, writes the net's SPEF and a Verilog netlist of its cells to `build/nets/CORNER/RECORD.spef` and `.v`, and prints each span's capacitance per um, the totals of resistance, ground and coupling capacitance of every net, each net's driving-point pi and its Elmore delay to each receiver, and with `--network` every resistor, capacitor and pin of the segmented network. With `--compare` it prints the flow's OpenRCX rule values of the victim's layer beside ours (`--rules FILE` names another rules file), and says in one line where there is none. `--corner all` runs tt, ss and ff in that order. Every table names nodes and pins as the SPEF does (`INSTANCE:PIN`, `NET:k`).
+
+For example, on a case record (the field solution of each cross-section is logged on stderr):
+
+```
+$ ufxtalk net tests/cases/nets/buf8_m2_1mm.toml
+net victim of tests/cases/nets/buf8_m2_1mm.toml at tt, SPEF in build/nets/tt/buf8_m2_1mm.spef
+spans (per um at tt, field solution at printed width, over substrate)
+span 0 to 1000 um
+  wire    layer   width um  centre um  ground aF/um
+  victim  Metal2  0.2       +0.000     17.63
+  left    Metal2  0.2       -0.410     37.98
+  right   Metal2  0.2       +0.410     37.98
+  coupling      aF/um
+  left-right    14.09
+  left-victim   115.55
+  right-victim  115.55
+  last grid halving moved 0.434%, last domain doubling 0.310%
+totals at tt
+  net     R ohm   ground fF  coupling fF
+  victim  493.16  17.63      left 115.55, right 115.55
+  left    493.16  37.98      victim 115.55, right 14.09
+  right   493.16  37.98      victim 115.55, left 14.09
+driving-point pi at tt (coupling grounded, receiver pins not included)
+  net     driver           C1 fF   R ohm   C2 fF    total fF
+  victim  victim_driver:X  37.784  232.72  210.935  248.719
+...
+```
 
 A record (TOML, our cases in `tests/cases/nets/`) gives the victim's layer, drawn width, length, driver pin, receiver pins at their positions and what lies below (`substrate`, or a layer taken as a grounded plane), and one to three aggressors. Each aggressor gives its layer and width, its place beside the victim (`offset` edge to edge and signed, + to the right; `spacing` with `side` on the victim's layer; or `stacked` on another layer, centred over or under the victim), the `span` it runs along the victim, its own `length`, an optional `lead` from its driver to the span, `runs` along or against the victim, and its driver and receiver. A pin may name its `instance` (by default each pin is an instance of its own, named after its wire and role, such as `victim_driver` or `victim_receiver1`) and the `vias` between it and the wire, with their `cuts`. One instance may have pins on several nets, one net per pin.
 
 - The record is checked against the kit before anything is solved. A width or spacing below the tech LEF's minimum (on drawn values, the spacing from its table for the two widths and their parallel run), a span outside a wire, two wires that overlap, a layer that the ITF lacks, a cell or pin that neither LEF holds, a driver pin that is no output or a receiver pin that is no input (or a pin whose USE is neither SIGNAL nor CLOCK), a `below` other than the substrate, GatPoly or a metal layer, a broken via chain, and a missing, unknown or mistyped field each fail in one line that names the file and the field.
 - The victim is cut into spans where the set of wires beside it changes, and each span's cross-section holds all of them in one solve, so a second neighbour behind the first is shielded by it.
 - Each wire is placed at its printed width, the drawn width plus the target line-width delta of the kit's SG13G2 Process Specification (section 2.13), with each gap widened to match. Every dielectric of the ITF stack is kept, a conductor sits on the dielectric listed below it and is embedded in those above, and the substrate, or the plane named below, is ground.
-- The field solution is a five-point finite-volume solution of Laplace's equation on a graded rectilinear grid, factored once by scipy's sparse LU and solved for each conductor, which gives the Maxwell capacitance matrix per um. Key grid lines are rounded to 1 nm before they are merged. The domain's sides and top carry no normal field. The domain (side margins and the air above) is doubled, and then the grid halved, until neither moves any ground or coupling capacitance by more than 0.5% of its own value (or of 1% of its wire's total, for a coupling smaller than that), within nine doublings and two halvings. The solution must be symmetric within 0.1%, and left equal to right where the cross-section is mirrored. Each distinct cross-section is solved once and kept in `build/nets/sections/`, under a key that holds every wire's layer, drawn width and centre, what lies below, and the problem as solved.
+- The field solution is a five-point finite-volume solution of Laplace's equation on a graded rectilinear grid, factored once by scipy's sparse LU and solved for each conductor, which gives the Maxwell capacitance matrix per um. Key grid lines are rounded to 1 nm before they are merged. The domain's sides and top carry no normal field. The domain (side margins and the air above) is doubled, and then the grid halved, until neither moves any ground or coupling capacitance by more than 0.5% of its own value (or of 1% of its wire's total, for a coupling smaller than that), within nine doublings and two halvings. The solution must be symmetric within 0.1%, and left equal to right where the cross-section is mirrored. Each distinct cross-section is solved once and kept in `build/nets/sections/`, under a key that holds every wire's layer, drawn width and centre, what lies below, and the problem as solved. A later run says when it reads a cross-section from there, and a stored file that does not read is renamed with the suffix `.unreadable` and solved afresh, with one line on stderr that names it.
 - Resistance is the ITF sheet resistance times the length over the printed width, times 1 + TC1 (T - 300 K) at the corner's temperature (tt included), with TC1 from the specification. ss and ff take the specification's maximum and minimum sheet resistance. Via resistance is the ITF's per cut, and ss and ff scale it by Magic's hrhc and lrlc contact ratios.
 - At ss and ff, coupling on one layer scales by the ratio of Magic's sidewall rules at the layer's minimum spacing (Magic's TopMetal2 fits cross beyond 7.7 um, so a ratio at the pair's own spacing could fall below 1 at ss), coupling between layers by the ratio of Magic's overlap rules, and ground by the ratio of Magic's lone-wire ground (area and two perimeters, or overlap and side overlap over a plane) at the wire's drawn width. Every ratio is read from the kit's Magic tech file, and one on the wrong side of 1 fails the run.
 - Each wire is cut at span ends and receiver positions, and each piece into equal segments of at most 10 um and at most a tenth of that wire. A piece of the victim beside aggressors takes the finest bound of those wires, so coupled segments of the victim and an aggressor pair up one to one. Ground and coupling capacitance of each segment is split over its two nodes. A network of more than 100,000 nodes fails before it is built.
-- The specification's figures that we use are kept once in `src/ufxtalk/nets/process_spec.toml`, cited by title and section, and `tests/test_nets_spec.py` finds each of them in the kit's PDF.
+- The specification's figures that we use are kept once in `src/ufxtalk/tech/process_spec.toml`, cited by title and section, and `tests/test_tech_spec.py` finds each of them in the kit's PDF.
 
 The figures of the field solution against exact cases, against the design review's own solver and against the extraction rules are in doc/results.md.
 
 ### SPEF
 
 - The SPEF has `*T_UNIT 1 PS`, `*C_UNIT 1 FF`, `*R_UNIT 1 OHM`, one `*D_NET` per wire of the record, and names each pin `INSTANCE:PIN` and each wire node `NET:k` from the driver end. A pin without vias takes the name of its wire node, so two such pins at one node fail in one line. Every coupling capacitor is listed in both nets' `*CAP` sections, each net's own node first, which is how OpenSTA grounds it on each side when it keeps no coupling.
-- The reader honours every unit line (`PS` or `NS`, `FF` or `PF`, `OHM` or `KOHM`, `HENRY`, `MH` or `UH`, any positive multiplier), a name map and top-level ports. A unit, section or line it does not understand, a triplet, a dangling node, a capacitor to a net that the file does not hold, a zero resistance, a `*D_NET` total more than 0.1% from its capacitors and a capacitor listed by both nets with values more than 0.1% apart each fail in one line that names the file and line. A capacitor listed by both nets counts once.
+- The reader honours every unit line (`PS` or `NS`, `FF` or `PF`, `OHM` or `KOHM`, `HENRY`, `MH` or `UH`, any positive multiplier), a name map and top-level ports. A unit, section or line it does not understand, a triplet, a dangling node, a capacitor to a net that the file does not hold, a zero resistance, a `*D_NET` total more than 0.1% from its capacitors and a capacitor listed by both nets with values more than 0.1% apart each fail in one line that names the file and line. A capacitor listed by both nets counts once. An internal node `NET:k` of the net's own name needs no capacitor or `*N` line, so a resistor stub to one reads. A resistor to a node of another net's name, or to a pin that the net's `*CONN` does not list, fails on the resistor's line. Where a net falls apart and one resistor names a node that no other line names, the failure is given on that resistor's line, because it is the likeliest mistyped name.
 - Each net, with its coupling capacitance grounded, is reduced to a driving-point pi from the first three admittance moments (C1 at the driver, R, C2) and to the Elmore delay at each receiver pin. Receiver pin capacitance is not included, because the calculator adds it from the Liberty of the receiver.
-- OpenSTA reads the SPEF of every case net at every corner with its Verilog netlist and our Liberty (`sta/spef_read.tcl`, `tests/test_nets_spef_opensta.py`), with no warning or error, and every net's driver annotated. Cells that our Liberty does not hold yet (sg13g2_dfrbp_1) are read from the header and those cells cut out of the kit's stdcell Liberty of the same corner into the run's folder, and the check names them. Reading the kit's whole Liberty beside ours would make OpenSTA warn on every cell the two share.
+- OpenSTA reads the SPEF of every case net at every corner with its Verilog netlist and our Liberty (`sta/spef_read.tcl`, `tests/test_proof_spef_opensta.py`), with no warning or error, and every net's driver annotated. Cells that our Liberty does not hold yet (sg13g2_dfrbp_1) are read from the header and those cells cut out of the kit's stdcell Liberty of the same corner into the run's folder, and the check names them. Reading the kit's whole Liberty beside ours would make OpenSTA warn on every cell the two share.
 - The SPEF of every case net at tt, ss and ff is committed in `samples/nets/CORNER/`. Each file names the command that wrote it, and `tests/test_nets_samples.py` writes them again and finds them equal to the last written digit.
 
 ### A flow's SPEF
 
-`--flow-spef FILE` reads a SPEF from a user's flow. For the nets that the records name, every resistance and capacitance still comes from the record, and the flow's totals and pi are printed beside ours. The flow's OpenRCX rules give each layer one resistance for every width and keep coupling only at the minimum spacing, so neither is used where a record exists. `--flow-net NET` names a net of the flow SPEF without a record. Its pi and Elmore delays are printed from the flow SPEF as it is, and one line says that no crosstalk figure or verdict is given for it.
+`--flow-spef FILE` reads a SPEF from a user's flow. For the nets that the records name, every resistance and capacitance still comes from the record, and the flow's totals and pi are printed beside ours. A flow net is set beside ours only when it has the record's net name and exactly the record's pins in their roles. Instance and pin are compared apart, so the flow file's `*DELIMITER` need not be ours, and the flow's pins are printed with the flow file's delimiter. An input port counts as a driver and an output port as a receiver. A net whose name matches and whose pins do not is left out, and one line names the pins on each side. A SPEF names no corner, so the flow's values are set beside ours at every corner as they are, and the report says so. The flow SPEF is read for the nets asked for and the nets coupled to them only, so a file of millions of lines costs no more than OpenSTA's read of it (`doc/probes/issue24/spef_bench.md`). Every check is made on the nets kept, and a check that would need a net not kept (a coupled net's own couplings to a third net, say) is printed on stderr in one line as not made. The flow's OpenRCX rules give each layer one resistance for every width and keep coupling only at the minimum spacing, so neither is used where a record exists. `--flow-net NET` names a net of the flow SPEF without a record. Its pi and Elmore delays are printed from the flow SPEF as it is, and one line says that no crosstalk figure or verdict is given for it.
 
 ## Runs
 
@@ -148,4 +177,5 @@ The figures of the field solution against exact cases, against the design review
 - Ctrl-C or SIGTERM kills the ngspice runs in flight, removes their folders and exits with 130 or 143. Every Liberty file, the generated netlist and `summary.json` are written to a temporary name and renamed, so they are never half-written.
 - One run at a time may use the output folder of a corner. A second one fails at once and names the first one's process.
 - A run never replaces a library that holds a cell that the run does not write, whether the cell was not asked for or was left out because its model misses.
-- Every known failure ends in one line on stderr and exit status 1, and a usage error in exit status 2.
+- Every known failure ends in one line on stderr and exit status 1, and a usage error in exit status 2 after argparse's usage line. Arguments that cannot work together are a usage error, as is `ufxtalk net` with neither a record nor `--flow-net`.
+- Ctrl-C or SIGTERM ends `ufxtalk net` with 130 or 143 and a line that says what it was doing. The cross-sections it finished stay in the store, and every SPEF and Verilog file is written to a temporary name and renamed. Before it solves any field, `ufxtalk net` makes the store and every corner folder it will write, and a folder it cannot make ends the run in one line that names it.

@@ -6,7 +6,7 @@ Each case net is written as SPEF at tt, ss and ff (`samples/nets/`), read back b
 
 ### Pi playback
 
-Each net of every case record (19 nets) is driven in ngspice by a 0 to 1 V ramp of 50 ps (10 to 90%) through a driver resistance of 200 ohm or 2 kohm, once into its full grounded RC and once into its pi. The table gives the worst error of the pi's driving-point 50% delay and 10 to 90% transition against the full RC. The bound is 5% or 0.1 ps, whichever is larger, and `tests/test_nets_pi_playback.py` holds it at every corner.
+Each net of every case record (19 nets) is driven in ngspice by a 0 to 1 V ramp of 50 ps (10 to 90%) through a driver resistance of 200 ohm or 2 kohm, once into its full grounded RC and once into its pi. The table gives the worst error of the pi's driving-point 50% delay and 10 to 90% transition against the full RC. The bound is 5% or 0.1 ps, whichever is larger, and `tests/test_proof_pi_playback.py` holds it at every corner.
 
 | corner | worst delay error | net, driver | worst slew error | net, driver |
 |---|---|---|---|---|
@@ -29,7 +29,7 @@ The same file written in `1 PF` reads back to the same capacitances within 1e-12
 
 ### OpenSTA and the flow's SPEF
 
-OpenSTA reads the SPEF of all six case nets at tt, ss and ff with a Verilog netlist of their cells and our Liberty, with no warning or error, and annotates every net (`tests/test_nets_spef_opensta.py`, `dmp_ceff_elmore` set, 18 reads in about 2 s). sg13g2_dfrbp_1 comes from a cut of the kit's Liberty, as the README says.
+OpenSTA reads the SPEF of all six case nets at tt, ss and ff with a Verilog netlist of their cells and our Liberty, with no warning or error, and annotates every net (`tests/test_proof_spef_opensta.py`, `dmp_ceff_elmore` set, 18 reads in about 2 s). sg13g2_dfrbp_1 comes from a cut of the kit's Liberty, as the README says.
 
 A SPEF that OpenRCX wrote on this machine for four sg13g2_buf_1 placed and routed on Metal2 to Metal5 (`tests/cases/nets/openrcx/`, 1 PF and 1 NS units, a name map, ports and coupling listed by both nets) reads and reduces, and the Elmore delay of its net n1 equals the tree's sum of R times downstream C (`tests/test_nets_flow_spef.py`).
 
@@ -38,6 +38,10 @@ On the flow-style SPEF of `three_aggressors_m2` (coupling beyond the minimum spa
 ### CI time
 
 The new tests of the SPEF writer and reader, the reduction, the flow SPEF, the samples, the OpenSTA read and the pi playback (266 tests) take 16 s on two cores (`taskset -c 0,1`), with the field solutions already in `build/nets/sections`. The whole test suite took 136 s on this machine.
+
+## SPEF reader cost
+
+`ufxtalk net --flow-spef` reads from the flow SPEF only the nets that the records and `--flow-net` name, and the nets coupled to them. The others are passed over for their names, pins and couplings. On a SPEF of 700 renamed copies of `three_aggressors_m2` (990,516 lines, 2800 nets), `ufxtalk net --flow-spef build/spef_bench/spef_bench.spef --flow-net victim_c5` took 3.11 s with a maximum resident set of 68 MB. OpenSTA took 4.01 s and 151 MB to read the whole file linked to the same cells. The ratios are 0.78 in time and 0.45 in memory, against a bound of 2. These are medians of three runs of `taskset -c 4,5 .venv/bin/python doc/probes/issue24/spef_bench.py`, which writes `doc/probes/issue24/spef_bench.md`. Before the reader passed over the other nets, the same command took 26.84 s and 798 MB in one run on this machine.
 
 ## Coupled nets: wire RC from the field solution
 
@@ -119,47 +123,78 @@ The coupled-net tests (`tests/test_nets_*.py`, 364 tests, every field solution f
 
 ## Five drivers at tt, ss and ff
 
-The committed libraries hold sg13g2_IOPadIn (in `ufxtalk_io_CORNER.lib`) and sg13g2_buf_8, sg13g2_a21oi_1, sg13g2_mux2_1 and sg13g2_ebufn_2 (in `ufxtalk_stdcell_CORNER.lib`) at tt, ss and ff. Each was written by `ufxtalk characterise --corner CORNER --jobs 7` on this machine's eight cores, and its summary is `build/characterise/CORNER/summary.json` of that run. The tt and ss runs reused the decks of earlier runs of the same deck text, so only the ff run gives a time. No cell, arc or corner was left out.
+The committed libraries hold sg13g2_IOPadIn (in `ufxtalk_io_CORNER.lib`) and sg13g2_buf_8, sg13g2_a21oi_1, sg13g2_mux2_1 and sg13g2_ebufn_2 (in `ufxtalk_stdcell_CORNER.lib`) at tt, ss and ff. Each was first written by `ufxtalk characterise --corner CORNER --jobs 7` on this machine's eight cores, and its summary is `build/characterise/CORNER/summary.json` of that run. The tt and ss runs reused the decks of earlier runs of the same deck text, so only the ff run gives a time. Issue 24 wrote the stdcell libraries again with the crossover splits (Grids, below), and the kit medians are signoff's on those. No cell, arc or corner was left out.
 
-| corner | transients | decks run | decks reused | wall time | kit median error (signoff) |
+| corner | transients | decks run | decks reused | wall time | kit median error (signoff, issue 24 libraries) |
 |---|---|---|---|---|---|
-| tt | 17,782 | 0 | 2,866 | 13 s | 3.35% |
-| ss | 17,458 | 1,148 | 1,601 | 400 s | 2.70% |
-| ff | 19,422 | 2,863 | 85 | 887 s (5,772 s of ngspice time) | 4.09% |
+| tt | 17,782 | 0 | 2,866 | 13 s | 3.23% |
+| ss | 17,458 | 1,148 | 1,601 | 400 s | 2.55% |
+| ff | 19,422 | 2,863 | 85 | 887 s (5,772 s of ngspice time) | 3.81% |
 
 The kit median is signoff's `reference` item over every delay and slew table of the stdcells that the kit ships at that corner. signoff compares no IOPadIn table with the kit's, because the kit ships none with our load range. Our own comparison of those tables stands in (below).
 
 ### Grids
 
-Each arc starts from the kit's index at its corner (7 by 7 for the stdcells, 7 by 6 for IOPadIn, to which we add loads of 0.48, 0.8 and 1.3 pF). Points are added until bilinear interpolation is within 1.5% or 0.6 ps of a simulation at every edge midpoint and cell centre, for every side state and, where several side states make an edge, for the default delays. Each entry gives the final grid, the slews and loads added, and the refinement rounds.
+Each arc starts from the kit's index at its corner (7 by 7 for the stdcells, 7 by 6 for IOPadIn, to which we add loads of 0.48, 0.8 and 1.3 pF). Points are added until bilinear interpolation is within 1.5% or 0.6 ps of a simulation at every edge midpoint and cell centre, for every side state and, where several side states make an edge, for the default delays. Then up to two crossover rounds split the cells where the default transition jumps between side states (below). Each entry gives the final grid, the slews and loads added, and the refinement rounds with the crossover rounds among them. The stdcell entries come from the issue 24 runs, `ufxtalk characterise --corner CORNER --cells sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_ebufn_2 sg13g2_mux2_1 --out build/xover` on two or three workers per corner (tt 33,974 transients, ss 22,878, ff 41,846 from empty run folders). Their sg13g2_buf_8 and sg13g2_ebufn_2 came out identical to the earlier libraries, text for text.
 
 | arc | tt | ss | ff |
 |---|---|---|---|
 | sg13g2_IOPadIn pad to p2c | 16x11 (+9, +2), 3 rounds | 19x11 (+12, +2), 3 rounds | 15x9 (+8, +0), 2 rounds |
 | sg13g2_a21oi_1 A1 to Y | 15x11 (+8, +4), 4 rounds | 13x11 (+6, +4), 4 rounds | 14x12 (+7, +5), 4 rounds |
 | sg13g2_a21oi_1 A2 to Y | 12x10 (+5, +3), 4 rounds | 12x10 (+5, +3), 3 rounds | 13x10 (+6, +3), 3 rounds |
-| sg13g2_a21oi_1 B1 to Y | 16x12 (+9, +5), 4 rounds | 15x13 (+8, +6), 4 rounds | 16x13 (+9, +6), 4 rounds |
+| sg13g2_a21oi_1 B1 to Y | 21x19 (+14, +12), 6 rounds (2 crossover) | 15x13 (+8, +6), 4 rounds | 24x24 (+17, +17), 6 rounds (2 crossover) |
 | sg13g2_buf_8 A to X | 13x10 (+6, +3), 4 rounds | 12x11 (+5, +4), 4 rounds | 12x11 (+5, +4), 5 rounds |
 | sg13g2_ebufn_2 A to Z | 10x10 (+3, +3), 4 rounds | 9x10 (+2, +3), 3 rounds | 11x9 (+4, +2), 3 rounds |
 | sg13g2_ebufn_2 TE_B to Z, enable | 18x17 (+11, +10), 6 rounds | 13x14 (+6, +7), 5 rounds | 24x23 (+17, +16), 6 rounds |
 | sg13g2_ebufn_2 TE_B to Z, disable | 14x11 (+7, +4), 6 rounds | 16x14 (+9, +7), 4 rounds | 10x10 (+3, +3), 3 rounds |
-| sg13g2_mux2_1 A0 to X | 11x11 (+4, +4), 5 rounds | 11x11 (+4, +4), 5 rounds | 12x10 (+5, +3), 4 rounds |
-| sg13g2_mux2_1 A1 to X | 11x11 (+4, +4), 5 rounds | 11x11 (+4, +4), 5 rounds | 12x10 (+5, +3), 4 rounds |
-| sg13g2_mux2_1 S to X | 10x10 (+3, +3), 4 rounds | 10x10 (+3, +3), 3 rounds | 10x10 (+3, +3), 4 rounds |
+| sg13g2_mux2_1 A0 to X | 19x19 (+12, +12), 7 rounds (2 crossover) | 15x17 (+8, +10), 7 rounds (2 crossover) | 21x19 (+14, +12), 6 rounds (2 crossover) |
+| sg13g2_mux2_1 A1 to X | 20x19 (+13, +12), 7 rounds (2 crossover) | 15x17 (+8, +10), 7 rounds (2 crossover) | 23x19 (+16, +12), 6 rounds (2 crossover) |
+| sg13g2_mux2_1 S to X | 20x21 (+13, +14), 6 rounds (2 crossover) | 19x15 (+12, +8), 5 rounds (2 crossover) | 23x20 (+16, +13), 8 rounds (2 crossover) |
 
-The enable arc at ff reached 24 by 23, one point short of the index limit of 24 per axis. Its delay bends where the enabled driver turns on during slow TE_B ramps.
+The enable arc at ff reached 24 by 23, one point short of the index limit of 24 per axis. Its delay bends where the enabled driver turns on during slow TE_B ramps. sg13g2_a21oi_1 B1 at ff reached 24 by 24 in its crossover rounds, which stop at that limit without an error.
+
+### Side-state crossovers
+
+Where the delays of two side states cross, the default arc's transition jumps from one state's to the other's, and a bilinear table blends the two (design review R40). The refinement rounds test edge midpoints and cell centres, and none of those had lain near the crossover line of sg13g2_mux2_1 A0 at ff, where a check with a new seed had found the default fall_transition at 2.1429 ns and 9.63 fF 6.76% under ngspice (78.30 against 83.98 ps, the delays 322.49 and 321.92 ps). After every table meets the interpolation bound, up to two crossover rounds now split each cell whose corners or check points do not share one slowest side state, where the default transition misses the bound at a check point. `tests/test_crossover.py` runs that point against the new ff library. It gives 83.73 against 83.98 ps (-0.29%), so the case is no longer on `signoff/pending`.
+
+`doc/probes/issue24/crossover_bands.py` finds every grid cell of a default arc whose corners have different slowest side states, at every corner, and simulates nine points across each such cell in every side state. It ran on the libraries of commit c92bd30 (`crossover_bands_c92bd30.md`, 9,670 transients) and on the new ones (`crossover_bands.md`, 24,152 transients). Every band lies on sg13g2_mux2_1 (A0, A1 and S) or sg13g2_a21oi_1 B1 at tt and ff. The width is the widest run of points that miss the specification's 5% or 2 ps across one crossed interval.
+
+| corner | arc | table | width before (slew, load) | width after | worst before | worst after |
+|---|---|---|---|---|---|---|
+| tt | a21oi_1 B1 | fall_transition | 0.3111 ns, 1.68 fF | 0.1089 ns, 0.84 fF | +30.65 ps (+15.10%) | +57.85 ps (+27.08%) |
+| tt | mux2_1 A0 | rise_transition | 0 ns, 0 fF | 0 ns, 0.39 fF | -7.07 ps (-4.11%) | +8.86 ps (+5.69%) |
+| tt | mux2_1 A0 | fall_transition | 0.1867 ns, 5.6 fF | 0.1867 ns, 1.68 fF | +15.36 ps (+20.34%) | +12.17 ps (+17.12%) |
+| tt | mux2_1 A1 | rise_transition | 0 ns, 0 fF | 0 ns, 0 fF | -7.08 ps (-4.11%) | +7.40 ps (+4.78%) |
+| tt | mux2_1 A1 | fall_transition | 0.1555 ns, 5.6 fF | 0.1867 ns, 1.68 fF | +15.35 ps (+20.33%) | +12.16 ps (+17.10%) |
+| tt | mux2_1 S | rise_transition | 0.2178 ns, 1.96 fF | 0.05445 ns, 1.12 fF | +9.04 ps (+25.37%) | +12.51 ps (+57.93%) |
+| tt | mux2_1 S | fall_transition | 0.4978 ns, 6.72 fF | 0.28 ns, 3.12 fF | +17.87 ps (+45.61%) | +17.86 ps (+44.44%) |
+| ss | mux2_1 A0 | rise_transition | 0 ns, 0 fF | 0 ns, 0 fF | -7.86 ps (-3.21%) | +9.82 ps (+4.38%) |
+| ss | mux2_1 A0 | fall_transition | 0 ns, 4.48 fF | 0.03114 ns, 0.84 fF | +25.06 ps (+21.14%) | +15.93 ps (+14.75%) |
+| ss | mux2_1 A1 | rise_transition | 0 ns, 0 fF | 0 ns, 0 fF | -7.88 ps (-3.22%) | +8.24 ps (+3.71%) |
+| ss | mux2_1 A1 | fall_transition | 0 ns, 4.48 fF | 0.03114 ns, 0.84 fF | +25.04 ps (+21.12%) | +15.92 ps (+14.74%) |
+| ss | mux2_1 S | rise_transition | 0.2489 ns, 1.68 fF | 0.06222 ns, 1.96 fF | +12.63 ps (+31.75%) | -15.99 ps (-26.70%) |
+| ss | mux2_1 S | fall_transition | 0.4355 ns, 4.48 fF | 0.2489 ns, 3.36 fF | -25.71 ps (-21.93%) | +18.95 ps (+27.38%) |
+| ff | a21oi_1 B1 | fall_transition | 0.3111 ns, 0.84 fF | 0.07778 ns, 1.12 fF | +23.14 ps (+17.23%) | -31.29 ps (-14.89%) |
+| ff | mux2_1 A0 | rise_transition | 0 ns, 1.56 fF | 0 ns, 0.39 fF | +6.41 ps (+5.33%) | +6.46 ps (+5.55%) |
+| ff | mux2_1 A0 | fall_transition | 0.1244 ns, 5.6 fF | 0.1867 ns, 1.4 fF | +8.13 ps (+14.24%) | +7.81 ps (+14.30%) |
+| ff | mux2_1 A1 | rise_transition | 0 ns, 0 fF | 0 ns, 0 fF | +5.42 ps (+4.62%) | -6.56 ps (-5.00%) |
+| ff | mux2_1 A1 | fall_transition | 0.1244 ns, 5.6 fF | 0.1867 ns, 1.4 fF | +8.12 ps (+14.23%) | +7.80 ps (+14.28%) |
+| ff | mux2_1 S | rise_transition | 0.2178 ns, 3.36 fF | 0.05444 ns, 1.96 fF | -9.89 ps (-26.19%) | -9.84 ps (-28.88%) |
+| ff | mux2_1 S | fall_transition | 0.4978 ns, 8.96 fF | 0.2489 ns, 3.9 fF | +15.49 ps (+43.24%) | +26.79 ps (+65.95%) |
+
+Of the fifteen bands with a load width before the splits, ten narrowed in load by two to five times, three by less, and two (sg13g2_mux2_1 S rise at ss, sg13g2_a21oi_1 B1 at ff) grew. Every S band narrowed in slew by 1.75 to 4 times. A band never closes, because its worst error is the jump between two side states' transitions at one point, up to 57.85 ps (27%) on sg13g2_a21oi_1 B1 at tt and 66% (26.79 ps) on sg13g2_mux2_1 S at ff. The second run also measures the cells that the splits made, so some worst errors and slew widths grew where a new cell held a larger jump. Each band that misses stands on `signoff/pending`. The `when` arcs carry each state's own transition and have no jump.
 
 ### Signoff
 
-`signoff run signoff/ufxtalk.toml` on the committed libraries, after the main job, ended in `SIGNOFF PASS`: 486 arc items, 57 liberty items, 15 logic items, 6 rebuilt items and the faults item passed. The worst between-point error of each cell, as signoff reports it against its own ngspice run:
+`signoff run signoff/ufxtalk.toml` on the committed libraries, after the main job, ended in `SIGNOFF PASS`: 492 arc items, 57 liberty items, 15 logic items, 6 rebuilt items and the faults item passed (the issue 24 run, on the libraries with the crossover splits). The worst between-point error of each cell, as signoff reports it against its own ngspice run, is below. signoff holds a default arc to the range of its side states' values at the point, so the crossover bands of the next section do not show in it.
 
 | cell | tt | ss | ff |
 |---|---|---|---|
 | sg13g2_IOPadIn | 1.24%, 1.4 ps (rise delay at 2675 ps, 640 fF) | 0.35%, 0.4 ps | 0.33%, 0.2 ps |
-| sg13g2_a21oi_1 | 1.62%, 4.0 ps (B1 fall slew, when !A1&A2) | 1.51%, 13.4 ps (B1 rise slew, when !A1&!A2) | 1.38%, 7.3 ps (B1 rise delay, when !A1&!A2) |
+| sg13g2_a21oi_1 | 1.29%, 5.7 ps (B1 fall slew, when !A1&A2) | 1.51%, 13.3 ps (B1 rise slew, when !A1&!A2) | 1.12%, 6.2 ps (A1 fall delay) |
 | sg13g2_buf_8 | 0.67%, 2.6 ps | 0.56%, 5.1 ps | 0.49%, 1.0 ps |
 | sg13g2_ebufn_2 | 1.31%, 1.8 ps (TE_B enable, Z rising) | 1.15%, 3.4 ps (A fall delay) | 1.24%, 0.84 ps (TE_B enable, Z rising) |
-| sg13g2_mux2_1 | 1.00%, 0.46 ps | 0.87%, 1.0 ps | 0.70%, 2.0 ps (S fall delay, when !A0&A1) |
+| sg13g2_mux2_1 | 0.75%, 0.44 ps | 0.79%, 0.62 ps | 1.19%, 0.44 ps (A0 rise slew, when !A1&!S) |
 
 Every one lies within the specification's 5% or 2 ps. Our playback of the three_state_disable tables (`ufxtalk playback`, signoff's `disable_playback` row) gave a worst error of 0.128 of that bound over the three corners.
 
