@@ -38,8 +38,8 @@ def first_words(rows):
     return {words[0]: words[1:] for words in rows}
 
 
-def edited_flow(tmp_path, edits):
-    text = FLOW.read_text()
+def edited_flow(tmp_path, edits, text=None):
+    text = FLOW.read_text() if text is None else text
     for old, new in edits:
         assert old in text, old
         text = text.replace(old, new)
@@ -98,12 +98,7 @@ def flow_with_delimiter(tmp_path, delimiter, edits=()):
     text = FLOW.read_text()
     assert text.count("*DELIMITER :") == 1
     text = re.sub(r"(\*\d+):", rf"\1{delimiter}", text.replace("*DELIMITER :", f"*DELIMITER {delimiter}"))
-    for old, new in edits:
-        assert old in text, old
-        text = text.replace(old, new)
-    path = tmp_path / "flow.spef"
-    path.write_text(text)
-    return path
+    return edited_flow(tmp_path, edits, text)
 
 
 @pytest.mark.parametrize("delimiter", ["|", ".", "/"])
