@@ -1,6 +1,6 @@
 """Measure the band of every default transition table where the slowest side state changes
-inside a grid cell, against fresh ngspice runs across each such cell, and write a Markdown
-table of the bands.
+inside a grid cell, against fresh ngspice runs on lines across each such cell, and write a
+Markdown table of the bands.
 
     python doc/probes/issue24/crossover_bands.py --libraries libraries --out build/bands \
         --report doc/probes/issue24/crossover_bands.md
@@ -16,8 +16,9 @@ from ufxtalk import kit as kitfacts
 from ufxtalk.characterise.playback import read_limits
 from ufxtalk.characterise.progress import Progress
 from ufxtalk.characterise.runner import Runner
+from ufxtalk.errors import UfxtalkError
 from ufxtalk.files import prepare_folder, write_atomic
-from ufxtalk.proof.crossover import measure_bands
+from ufxtalk.proof.crossover import CROSSING_STEPS, EDGE_STEPS, PLACES, SAMPLES, measure_bands
 
 
 def main():
@@ -43,21 +44,27 @@ def main():
             header = kitfacts.header_facts(library, str(path))
             runner = Runner(kit, prepare_folder(Path(arguments.out) / name), jobs=arguments.jobs, progress=progress)
             progress.begin(f"{name} crossover bands of {path}")
-            for band in measure_bands(runner, kit, corner, header, library, share, seconds):
-                rows.append((band, str(path)))
+            bands = measure_bands(runner, kit, corner, header, library, share, seconds)
+            rows += [(band, str(path)) for band in bands]
             transients += runner.stats.transients
+            progress.line(f"{name}: {len(bands)} bands, {runner.stats.transients} transients")
     finally:
         progress.close()
 
     source = f" The libraries are {arguments.source}." if arguments.source else ""
+    places = ", ".join(f"{place:g}" for place in PLACES)
     command = shlex.join(["python", "doc/probes/issue24/crossover_bands.py", *sys.argv[1:]])
     lines = [f"Written by `{command}` ({transients} transients).{source} Each band is the default transition "
              f"table of one arc and edge at one corner. Cells are the grid cells whose corners do not share "
-             f"one slowest side state. Nine points across each such cell, along the axis where the state "
-             f"changes and at the centre of the other, were simulated in every side state. The width is the "
-             f"widest run of points whose error exceeds the specification's {share * 100:g}% or "
-             f"{seconds * 1e12:g} ps across one slew or one load interval, with its share of that interval, and "
-             f"the worst is the largest error of any point.",
+             f"one slowest side state. Each such cell is crossed along the axis where the state changes by "
+             f"{len(PLACES)} lines, at {places} of the other axis's interval, each with its two ends and {SAMPLES} even "
+             f"points. Every step between neighbours whose slowest states differ was halved {CROSSING_STEPS} "
+             f"times, and then every step between a miss and a pass in one state {EDGE_STEPS} times, with "
+             f"every side state simulated at every point. "
+             f"The width is the length of one line from its first to its last point whose error exceeds the "
+             f"specification's {share * 100:g}% or {seconds * 1e12:g} ps, widened by half the step to the next "
+             f"point on each side, the widest on any slew or load line, with its share of that interval. The "
+             f"worst is the largest error of any point.",
              "",
              "| corner | cell | arc | table | cells | width in slew | width in load | share of its interval "
              "| worst error | at (ns, fF) | ratio to bound |",
@@ -69,10 +76,13 @@ def main():
                      f"{band.cells} | {band.width_slew:.4g} ns | {band.width_load * 1e3:.4g} fF | "
                      f"{band.share * 100:.0f}% | "
                      f"{error * 1e12:+.2f} ps ({100 * error / worst.ngspice:+.2f}%) | "
-                     f"{worst.point[0]:.5g}, {worst.point[1] * 1e3:.4g} | {worst.ratio:.2f} |")
+                     f"{worst.point[0]:.6g}, {worst.point[1] * 1e3:.5g} | {worst.ratio:.2f} |")
     write_atomic(Path(arguments.report), "\n".join(lines) + "\n")
     print(f"wrote {arguments.report}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (UfxtalkError, OSError) as error:
+        sys.exit(f"crossover_bands: {error}")

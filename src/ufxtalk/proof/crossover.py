@@ -11,7 +11,10 @@ from ..characterise.table import bilinear
 from ..errors import CharacterisationError
 from .kit_tables import table_arrays
 
-SAMPLES = 9             # points across each crossover cell, at tenths of its interval
+SAMPLES = 9             # evenly spaced points across each crossed interval, at tenths of it
+PLACES = (0.0, 0.5, 1.0)    # lines across each crossover cell, as shares of the other axis
+CROSSING_STEPS = 7      # halvings of each step between neighbours of different slowest states
+EDGE_STEPS = 5          # halvings of each step between a miss and a pass in one slowest state
 
 
 class Line(NamedTuple):
@@ -19,8 +22,14 @@ class Line(NamedTuple):
     axis: int           # 1 for slew, 2 for load
     low: float          # the crossed interval, library units
     high: float
-    other: float        # the other axis, held at the cell's centre
-    points: tuple       # (index_1, index_2) in library units
+    other: float        # the other axis, held along the line
+    points: tuple       # (index_1, index_2) in library units, the interval's ends and its even points
+
+
+class Track(NamedTuple):
+    line: Line
+    state: object       # point -> the side state that is slowest there
+    miss: object        # point -> whether the table misses the bound there
 
 
 class Sample(NamedTuple):
@@ -71,32 +80,95 @@ def crossover_cells(slowest):
     return cells
 
 
-def lines_across(index_1, index_2, cell, axes, samples=SAMPLES):
-    """Points across a crossover cell along each axis where its slowest state changes, at the
-    centre of the other axis, rounded as the Liberty writer prints an index."""
+def _printed(value):
+    # rounded as the Liberty writer prints an index
+    return float(f"{value:.6g}")
+
+
+def lines_across(index_1, index_2, cell, axes, samples=SAMPLES, places=PLACES):
+    """Lines across a crossover cell along each axis where its slowest state changes, at each
+    place along the other axis, each with the interval's ends and samples even points."""
     i, j = cell
     lines = []
     for axis in axes:
-        low, high = (index_1[i], index_1[i + 1]) if axis == 1 else (index_2[j], index_2[j + 1])
-        other = (0.5 * (index_2[j] + index_2[j + 1]) if axis == 1 else 0.5 * (index_1[i] + index_1[i + 1]))
-        other = float(f"{other:.6g}")
-        steps = [float(f"{low + (high - low) * k / (samples + 1):.6g}") for k in range(1, samples + 1)]
-        points = tuple((step, other) if axis == 1 else (other, step) for step in steps)
-        lines.append(Line(cell, axis, low, high, other, points))
+        if axis == 1:
+            (low, high), (start, end) = (index_1[i], index_1[i + 1]), (index_2[j], index_2[j + 1])
+        else:
+            (low, high), (start, end) = (index_2[j], index_2[j + 1]), (index_1[i], index_1[i + 1])
+        low, high = _printed(low), _printed(high)
+        steps = [low] + [_printed(low + (high - low) * k / (samples + 1)) for k in range(1, samples + 1)] + [high]
+        for place in places:
+            other = _printed(start + (end - start) * place)
+            points = tuple((step, other) if axis == 1 else (other, step) for step in steps)
+            lines.append(Line(cell, axis, low, high, other, points))
     return lines
 
 
+def position(line, point):
+    return point[line.axis - 1]
+
+
+def trace(tracks, simulate, crossing_steps=CROSSING_STEPS, edge_steps=EDGE_STEPS):
+    """The points of each track. Each step between neighbours whose slowest states differ is
+    halved crossing_steps times, and then each step between a miss and a pass of one state
+    edge_steps times, all tracks together. simulate(points) must run the points before a
+    track's state or miss is asked of them."""
+    found = [set(track.line.points) for track in tracks]
+    simulate(sorted(set().union(*found)))
+
+    def brackets(differ):
+        pairs = []
+        for number, track in enumerate(tracks):
+            ordered = sorted(found[number], key=lambda point: position(track.line, point))
+            pairs += [(number, first, second) for first, second in zip(ordered, ordered[1:])
+                      if differ(track, first, second)]
+        return pairs
+
+    def halve(pairs, steps, side):
+        for _ in range(steps):
+            middles = []
+            for number, first, second in pairs:
+                middle = tuple(_printed(0.5 * (a + b)) for a, b in zip(first, second))
+                if middle not in (first, second):
+                    middles.append((number, first, second, middle))
+            if not middles:
+                return
+            simulate(sorted({middle for _, _, _, middle in middles}))
+            pairs = []
+            for number, first, second, middle in middles:
+                found[number].add(middle)
+                track = tracks[number]
+                if side(track, first) != side(track, middle):
+                    pairs.append((number, first, middle))
+                else:
+                    pairs.append((number, middle, second))
+
+    halve(brackets(lambda track, a, b: track.state(a) != track.state(b)), crossing_steps,
+          lambda track, point: track.state(point))
+    halve(brackets(lambda track, a, b: track.state(a) == track.state(b) and track.miss(a) != track.miss(b)),
+          edge_steps, lambda track, point: track.miss(point))
+    return found
+
+
 def miss_width(line, samples):
-    """Length of the crossed interval from the first to the last sample that misses, plus one
-    sample spacing, since each sample stands for a tenth of the interval. Zero where none misses."""
-    if len(samples) != len(line.points):
-        raise CharacterisationError(f"line across cell {line.cell}: {len(samples)} samples for "
-                                    f"{len(line.points)} points")
-    missing = [number for number, sample in enumerate(samples) if sample.ratio > 1.0]
+    """Length of the line from its first to its last miss, each widened by half the step to
+    the next sample out. Zero where none misses."""
+    if not samples:
+        raise CharacterisationError(f"line across cell {line.cell}: no sample")
+    for sample in samples:
+        along, other = position(line, sample.point), sample.point[2 - line.axis]
+        if other != line.other or not line.low <= along <= line.high:
+            raise CharacterisationError(f"line across cell {line.cell}: sample {sample.point} is not on it")
+    ordered = sorted(position(line, sample.point) for sample in samples)
+    if len(set(ordered)) != len(ordered):
+        raise CharacterisationError(f"line across cell {line.cell}: two samples at one point")
+    missing = sorted(position(line, sample.point) for sample in samples if sample.ratio > 1.0)
     if not missing:
         return 0.0
-    spacing = (line.high - line.low) / (len(line.points) + 1)
-    return (missing[-1] - missing[0] + 1) * spacing
+    first, last = ordered.index(missing[0]), ordered.index(missing[-1])
+    left = 0.5 * (ordered[first] - ordered[first - 1]) if first > 0 else 0.0
+    right = 0.5 * (ordered[last + 1] - ordered[last]) if last + 1 < len(ordered) else 0.0
+    return missing[-1] - missing[0] + left + right
 
 
 def measure_bands(runner, kit, corner, header, library, share, seconds, cells=None, samples=SAMPLES,
@@ -149,32 +221,54 @@ def _arc_bands(runner, kit, corner, header, library, cell, output, related, shar
         # index in seconds and farads, points in library units
         library_1 = [value / header.time_scale for value in index_1]
         library_2 = [value / header.capacitance_scale for value in index_2]
-        lines = [line for cell_place, axes in found
-                 for line in lines_across(library_1, library_2, cell_place, axes, samples)]
-        wanted.append((edge, numbers, default, found, lines))
+        lines = {}
+        for cell_place, axes in found:
+            for line in lines_across(library_1, library_2, cell_place, axes, samples):
+                lines.setdefault((line.axis, line.low, line.high, line.other), line)
+        wanted.append((edge, numbers, default, found, list(lines.values())))
     if not wanted:
         return []
 
     fields = DeckFields(kit, corner, header, spec, None)
     if deck_header is not None:
         fields.common["models"] = f".include {deck_header}"
-    points = sorted({point for _, _, _, _, lines in wanted for line in lines for point in line.points})
-    measured = arc_simulator(runner, fields, related, COMBINATIONAL, sides)(points)
+    simulator = arc_simulator(runner, fields, related, COMBINATIONAL, sides)
+    measured = {}
 
-    bands = []
-    for edge, numbers, (index_1, index_2, values), found, lines in wanted:
+    def simulate(points):
+        missing = [point for point in points if point not in measured]
+        if missing:
+            measured.update(simulator(missing))
+
+    def slowest_of(numbers, edge):
+        return lambda point: max(numbers, key=lambda number: (measured[point][(number, f"cell_{edge}")], -number))
+
+    def sample_of(numbers, edge, table):
+        index_1, index_2, values = table
+
+        def sample(point):
+            written = bilinear(index_1, index_2, values, point[0] * header.time_scale,
+                               point[1] * header.capacitance_scale)
+            simulated = measured[point][(DEFAULT, f"{edge}_transition")]
+            state = sides[slowest_of(numbers, edge)(point)].when()
+            return Sample(point, written, simulated, state, error_ratio(written, simulated, share, seconds))
+        return sample
+
+    tracks, owners = [], []
+    for edge, numbers, default, found, lines in wanted:
+        sample = sample_of(numbers, edge, default)
+        for line in lines:
+            tracks.append(Track(line, slowest_of(numbers, edge), lambda point, sample=sample: sample(point).ratio > 1.0))
+            owners.append(sample)
+    points = trace(tracks, simulate)
+
+    bands, number = [], 0
+    for edge, numbers, default, found, lines in wanted:
         measured_lines = []
         for line in lines:
-            line_samples = []
-            for point in line.points:
-                vector = measured[point]
-                slowest = max(numbers, key=lambda number: (vector[(number, f"cell_{edge}")], -number))
-                simulated = vector[(DEFAULT, f"{edge}_transition")]
-                written = bilinear(index_1, index_2, values,
-                                   point[0] * header.time_scale, point[1] * header.capacitance_scale)
-                line_samples.append(Sample(point, written, simulated, sides[slowest].when(),
-                                           error_ratio(written, simulated, share, seconds)))
-            measured_lines.append((line, line_samples))
+            sample = owners[number]
+            measured_lines.append((line, [sample(point) for point in sorted(points[number])]))
+            number += 1
         bands.append(band_of(corner.name, cell, related, output, f"{edge}_transition", len(found), measured_lines))
     return bands
 

@@ -76,7 +76,7 @@ The sign-off is `signoff run signoff/ufxtalk.toml`, run from the project's root 
 - Each input edge is its own transient from the DC state, because an internal node of a stack that has not settled moves the next edge's delay (doc/results.md gives the case).
 - The grid starts from the kit's index for each cell and gains points until bilinear interpolation is within 1.5% or 0.6 ps of a simulation at every edge midpoint and cell centre. sg13g2_IOPadIn adds loads of 0.48, 0.8 and 1.3 pF to the kit's index, which stops at 0.24 pF, because its written max_capacitance of 1.3 pF is set by the longest route we support (2 mm of Metal2 between two neighbours).
 - Where several side states make an output edge, every side state has its own `when` arc, and the default arc takes at each grid point the delay of the slowest of them with that side state's transition. The side states of sg13g2_mux2_1 A0 cross over (at tt and 1 fF the state with A1 high is 7 ps slower, and from 23 fF on the one with A1 low is), so no single side state could be the default. Refinement holds the default delays to the interpolation bound as well.
-- Near a crossover the default transition jumps from one side state's to the other's, where the delays cross, and no continuous table can follow a jump. Once every table meets the interpolation bound, up to two more refinement rounds split each cell whose corners or check points do not share one slowest side state and whose default transition misses the bound at a check point, across the axis along which the state changes, within the 24-point index. That narrows the band around each crossover but never closes it. `doc/probes/issue24/crossover_bands.md` lists every band of the committed libraries by cell, arc, table and corner with its width and worst error against our own decks, and each band that misses the specification's bound stands on `signoff/pending`. Within a band the default transition can be off by up to 57.85 ps (27%, sg13g2_a21oi_1 B1 fall at tt) or 66% (26.79 ps, sg13g2_mux2_1 S fall at ff), and the splits narrowed most bands two to five times (doc/results.md). The `when` arcs carry each side state's own transition with no jump, so a timer that knows the side state should use them. The S arc of sg13g2_mux2_1 is non_unate by default and has a positive and a negative `when` arc.
+- Near a crossover the default transition jumps from one side state's to the other's, where the delays cross, and no continuous table can follow a jump. Once every table meets the interpolation bound, up to two more refinement rounds split each cell whose corners or check points do not share one slowest side state and whose default transition misses the bound at a check point, across the axis along which the state changes, within the 24-point index. That narrows the band around each crossover but never closes it. `doc/probes/issue24/crossover_bands.md` lists every band of the committed libraries by cell, arc, table and corner with its width and worst error against our own decks, and each band that misses the specification's bound stands on `signoff/pending`. The probe traces each crossing between its sample points, so it finds a band much narrower than a tenth of its interval. Within a band the default transition can be off by up to 61.17 ps (29%, sg13g2_a21oi_1 B1 fall at tt) or 74% (29.92 ps, sg13g2_mux2_1 S fall at ff), and the splits narrowed thirteen of the twenty bands in load by 1.6 to 5.1 times (doc/results.md). The `when` arcs carry each side state's own transition with no jump, so a timer that knows the side state should use them. The S arc of sg13g2_mux2_1 is non_unate by default and has a positive and a negative `when` arc.
 - An enable arc of sg13g2_ebufn_2 holds Z at the opposite rail through a 1 ohm switch that opens 100 ps before the TE_B ramp. A disable arc loads Z with the table's capacitor and 50 kohm to the opposite rail, and its delay ends when Z has moved 10% of vdd from its level before the edge. The delay is negative for slow TE_B ramps, because the driver weakens before TE_B reaches 50%.
 - Pin capacitance is the charge drawn from the input source over each edge divided by the swing, with the output loaded at the middle of the kit's index, under the first side state of the pin's first arc (the other inputs as low as the arc allows). The capacitance of Z is measured the same way with the driver off (TE_B high, A low). signoff does not simulate it, so a test holds it within 3% of the mean small-signal capacitance of AC runs over the swing (4.65 against 4.69 fF at tt).
 - Negative IOPadIn delays at slow rising pad ramps are expected, because the input stage switches near 0.59 V (tt) while the delay is measured from 50% of iovdd. Liberty and OpenSTA take them as they are.

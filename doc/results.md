@@ -155,34 +155,34 @@ The enable arc at ff reached 24 by 23, one point short of the index limit of 24 
 
 ### Side-state crossovers
 
-Where the delays of two side states cross, the default arc's transition jumps from one state's to the other's, and a bilinear table blends the two (design review R40). The refinement rounds test edge midpoints and cell centres, and none of those had lain near the crossover line of sg13g2_mux2_1 A0 at ff, where a check with a new seed had found the default fall_transition at 2.1429 ns and 9.63 fF 6.76% under ngspice (78.30 against 83.98 ps, the delays 322.49 and 321.92 ps). After every table meets the interpolation bound, up to two crossover rounds now split each cell whose corners or check points do not share one slowest side state, where the default transition misses the bound at a check point. `tests/test_crossover.py` runs that point against the new ff library. It gives 83.73 against 83.98 ps (-0.29%), so the case is no longer on `signoff/pending`.
+Where the delays of two side states cross, the default arc's transition jumps from one state's to the other's, and a bilinear table blends the two (design review R40). The refinement rounds test edge midpoints and cell centres, and none of those had lain near the crossover line of sg13g2_mux2_1 A0 at ff, where a check with a new seed had found the default fall_transition at 2.1429 ns and 9.63 fF 6.76% under ngspice (78.30 against 83.98 ps, the delays 322.49 and 321.92 ps). After every table meets the interpolation bound, up to two crossover rounds now split each cell whose corners or check points do not share one slowest side state, where the default transition misses the bound at a check point. `tests/test_crossover.py` runs that point against the new ff library. It gives 83.73 against 83.98 ps (-0.29%), so the case is no longer on `signoff/pending`. The same test runs two points in the A1 rise bands of sg13g2_mux2_1, where the rise delays of !A0&S and A0&S differ by under 0.1 ps and their transitions by 9 to 15 ps. At ff, 1.75 ns and 34 fF, the default rise_transition is 122.01 against 115.57 ps (+5.58%, 1.12 of the bound), and the point stands on `signoff/pending`. At tt, 2.355 ns and 29.3 fF, it is 162.40 against 154.81 ps (+4.91%, 0.98 of the bound), which passes.
 
-`doc/probes/issue24/crossover_bands.py` finds every grid cell of a default arc whose corners have different slowest side states, at every corner, and simulates nine points across each such cell in every side state. It ran on the libraries of commit c92bd30 (`crossover_bands_c92bd30.md`, 9,670 transients) and on the new ones (`crossover_bands.md`, 24,152 transients). Every band lies on sg13g2_mux2_1 (A0, A1 and S) or sg13g2_a21oi_1 B1 at tt and ff. The width is the widest run of points that miss the specification's 5% or 2 ps across one crossed interval.
+`doc/probes/issue24/crossover_bands.py` finds every grid cell of a default arc whose corners have different slowest side states, at every corner. It crosses each such cell along the axis where the state changes by three lines, at both edges and the centre of the other axis, each with its two ends and nine even points, and simulates every side state at every point. Each step between neighbours whose slowest states differ is then halved seven times, which brackets the crossing to 1/1280 of the interval, and each step between a miss and a pass in one state five times, which places the band's edges. It ran on the libraries of commit c92bd30, before the crossover splits (`crossover_bands_c92bd30.md`, 44,208 transients), and on the committed ones (`crossover_bands.md`, 107,038 transients). Every band lies on sg13g2_mux2_1 (A0, A1 and S) or sg13g2_a21oi_1 B1, and every one misses the specification's 5% or 2 ps. The width is the length of one line from its first to its last miss, the widest of any line across the crossed axis.
 
 | corner | arc | table | width before (slew, load) | width after | worst before | worst after |
 |---|---|---|---|---|---|---|
-| tt | a21oi_1 B1 | fall_transition | 0.3111 ns, 1.68 fF | 0.1089 ns, 0.84 fF | +30.65 ps (+15.10%) | +57.85 ps (+27.08%) |
-| tt | mux2_1 A0 | rise_transition | 0 ns, 0 fF | 0 ns, 0.39 fF | -7.07 ps (-4.11%) | +8.86 ps (+5.69%) |
-| tt | mux2_1 A0 | fall_transition | 0.1867 ns, 5.6 fF | 0.1867 ns, 1.68 fF | +15.36 ps (+20.34%) | +12.17 ps (+17.12%) |
-| tt | mux2_1 A1 | rise_transition | 0 ns, 0 fF | 0 ns, 0 fF | -7.08 ps (-4.11%) | +7.40 ps (+4.78%) |
-| tt | mux2_1 A1 | fall_transition | 0.1555 ns, 5.6 fF | 0.1867 ns, 1.68 fF | +15.35 ps (+20.33%) | +12.16 ps (+17.10%) |
-| tt | mux2_1 S | rise_transition | 0.2178 ns, 1.96 fF | 0.05445 ns, 1.12 fF | +9.04 ps (+25.37%) | +12.51 ps (+57.93%) |
-| tt | mux2_1 S | fall_transition | 0.4978 ns, 6.72 fF | 0.28 ns, 3.12 fF | +17.87 ps (+45.61%) | +17.86 ps (+44.44%) |
-| ss | mux2_1 A0 | rise_transition | 0 ns, 0 fF | 0 ns, 0 fF | -7.86 ps (-3.21%) | +9.82 ps (+4.38%) |
-| ss | mux2_1 A0 | fall_transition | 0 ns, 4.48 fF | 0.03114 ns, 0.84 fF | +25.06 ps (+21.14%) | +15.93 ps (+14.75%) |
-| ss | mux2_1 A1 | rise_transition | 0 ns, 0 fF | 0 ns, 0 fF | -7.88 ps (-3.22%) | +8.24 ps (+3.71%) |
-| ss | mux2_1 A1 | fall_transition | 0 ns, 4.48 fF | 0.03114 ns, 0.84 fF | +25.04 ps (+21.12%) | +15.92 ps (+14.74%) |
-| ss | mux2_1 S | rise_transition | 0.2489 ns, 1.68 fF | 0.06222 ns, 1.96 fF | +12.63 ps (+31.75%) | -15.99 ps (-26.70%) |
-| ss | mux2_1 S | fall_transition | 0.4355 ns, 4.48 fF | 0.2489 ns, 3.36 fF | -25.71 ps (-21.93%) | +18.95 ps (+27.38%) |
-| ff | a21oi_1 B1 | fall_transition | 0.3111 ns, 0.84 fF | 0.07778 ns, 1.12 fF | +23.14 ps (+17.23%) | -31.29 ps (-14.89%) |
-| ff | mux2_1 A0 | rise_transition | 0 ns, 1.56 fF | 0 ns, 0.39 fF | +6.41 ps (+5.33%) | +6.46 ps (+5.55%) |
-| ff | mux2_1 A0 | fall_transition | 0.1244 ns, 5.6 fF | 0.1867 ns, 1.4 fF | +8.13 ps (+14.24%) | +7.81 ps (+14.30%) |
-| ff | mux2_1 A1 | rise_transition | 0 ns, 0 fF | 0 ns, 0 fF | +5.42 ps (+4.62%) | -6.56 ps (-5.00%) |
-| ff | mux2_1 A1 | fall_transition | 0.1244 ns, 5.6 fF | 0.1867 ns, 1.4 fF | +8.12 ps (+14.23%) | +7.80 ps (+14.28%) |
-| ff | mux2_1 S | rise_transition | 0.2178 ns, 3.36 fF | 0.05444 ns, 1.96 fF | -9.89 ps (-26.19%) | -9.84 ps (-28.88%) |
-| ff | mux2_1 S | fall_transition | 0.4978 ns, 8.96 fF | 0.2489 ns, 3.9 fF | +15.49 ps (+43.24%) | +26.79 ps (+65.95%) |
+| tt | a21oi_1 B1 | fall_transition | 0.3869 ns, 1.986 fF | 0.1122 ns, 1.107 fF | +42.34 ps (+20.87%) | +61.17 ps (+28.68%) |
+| tt | mux2_1 A0 | rise_transition | 0 ns, 1.2 fF | 0.00705 ns, 0.6871 fF | -10.33 ps (-5.96%) | +10.06 ps (+6.49%) |
+| tt | mux2_1 A0 | fall_transition | 0.1871 ns, 6.602 fF | 0.191 ns, 1.911 fF | +15.03 ps (+20.68%) | +20.79 ps (+21.91%) |
+| tt | mux2_1 A1 | rise_transition | 0 ns, 1.371 fF | 0.04971 ns, 0.806 fF | -10.53 ps (-6.09%) | -10.91 ps (-6.55%) |
+| tt | mux2_1 A1 | fall_transition | 0.1862 ns, 6.567 fF | 0.1901 ns, 1.889 fF | +15.03 ps (+20.68%) | +20.88 ps (+22.00%) |
+| tt | mux2_1 S | rise_transition | 0.2469 ns, 2.192 fF | 0.06426 ns, 1.981 fF | +13.29 ps (+43.34%) | +16.87 ps (+64.95%) |
+| tt | mux2_1 S | fall_transition | 0.5571 ns, 7.088 fF | 0.2805 ns, 5.369 fF | +24.68 ps (+61.32%) | +26.60 ps (+54.57%) |
+| ss | mux2_1 A0 | rise_transition | 0 ns, 0.2163 fF | 0.05092 ns, 0.745 fF | -12.45 ps (-5.15%) | +14.00 ps (+6.12%) |
+| ss | mux2_1 A0 | fall_transition | 0 ns, 4.093 fF | 0.04604 ns, 0.8263 fF | +30.86 ps (+22.24%) | +17.68 ps (+15.34%) |
+| ss | mux2_1 A1 | rise_transition | 0 ns, 0.518 fF | 0.01228 ns, 0.3915 fF | -12.92 ps (-5.37%) | +12.73 ps (+5.62%) |
+| ss | mux2_1 A1 | fall_transition | 0 ns, 4.075 fF | 0.06331 ns, 0.7968 fF | +30.67 ps (+22.12%) | +17.06 ps (+15.28%) |
+| ss | mux2_1 S | rise_transition | 0.2436 ns, 2.144 fF | 0.06553 ns, 1.973 fF | +22.04 ps (+68.46%) | -21.88 ps (-35.32%) |
+| ss | mux2_1 S | fall_transition | 0.4793 ns, 4.419 fF | 0.2669 ns, 4.102 fF | -43.10 ps (-37.05%) | +27.03 ps (+32.14%) |
+| ff | a21oi_1 B1 | fall_transition | 0.4032 ns, 0.9991 fF | 0.1074 ns, 1.349 fF | +29.80 ps (+20.79%) | -33.59 ps (-17.78%) |
+| ff | mux2_1 A0 | rise_transition | 0 ns, 1.444 fF | 0 ns, 0.9155 fF | +6.55 ps (+5.58%) | +7.83 ps (+6.72%) |
+| ff | mux2_1 A0 | fall_transition | 0.1483 ns, 6.042 fF | 0.2304 ns, 1.725 fF | +9.32 ps (+16.84%) | +8.97 ps (+16.58%) |
+| ff | mux2_1 A1 | rise_transition | 0 ns, 1.115 fF | 0.0195 ns, 0.6993 fF | +6.36 ps (+5.45%) | -8.93 ps (-6.57%) |
+| ff | mux2_1 A1 | fall_transition | 0.1483 ns, 5.963 fF | 0.2285 ns, 1.674 fF | +9.38 ps (+16.93%) | +9.22 ps (+17.03%) |
+| ff | mux2_1 S | rise_transition | 0.2536 ns, 4.355 fF | 0.0631 ns, 2.101 fF | +14.06 ps (+92.53%) | -13.00 ps (-39.09%) |
+| ff | mux2_1 S | fall_transition | 0.5493 ns, 8.715 fF | 0.262 ns, 4.156 fF | +31.73 ps (+77.71%) | +29.92 ps (+73.53%) |
 
-Of the fifteen bands with a load width before the splits, ten narrowed in load by two to five times, three by less, and two (sg13g2_mux2_1 S rise at ss, sg13g2_a21oi_1 B1 at ff) grew. Every S band narrowed in slew by 1.75 to 4 times. A band never closes, because its worst error is the jump between two side states' transitions at one point, up to 57.85 ps (27%) on sg13g2_a21oi_1 B1 at tt and 66% (26.79 ps) on sg13g2_mux2_1 S at ff. The second run also measures the cells that the splits made, so some worst errors and slew widths grew where a new cell held a larger jump. Each band that misses stands on `signoff/pending`. The `when` arcs carry each state's own transition and have no jump.
+Of the twenty bands, thirteen narrowed in load by 1.6 to 5.1 times and five by less (1.08 to 1.32 times), and two grew: sg13g2_mux2_1 A0 rise at ss (0.2163 to 0.745 fF) and sg13g2_a21oi_1 B1 at ff (0.9991 to 1.349 fF). Every S band narrowed in slew by 1.8 to 4 times. A band never closes, because its worst error is the jump between two side states' transitions at one point, up to 61.17 ps (29%) on sg13g2_a21oi_1 B1 at tt and 74% (29.92 ps) on sg13g2_mux2_1 S fall at ff. The second run also measures the cells that the splits made, so some worst errors grew where a new cell held a larger jump. Each band stands on `signoff/pending`. The `when` arcs carry each state's own transition and have no jump.
 
 ### Signoff
 

@@ -1,24 +1,24 @@
-Written by `python doc/probes/issue24/crossover_bands.py --libraries build/old_libraries --out build/bands_old --jobs 1 --source 'those of commit c92bd30, before the crossover splits (git show c92bd30:libraries/ufxtalk_stdcell_CORNER.lib)' --report doc/probes/issue24/crossover_bands_c92bd30.md` (9670 transients). The libraries are those of commit c92bd30, before the crossover splits (git show c92bd30:libraries/ufxtalk_stdcell_CORNER.lib). Each band is the default transition table of one arc and edge at one corner. Cells are the grid cells whose corners do not share one slowest side state. Nine points across each such cell, along the axis where the state changes and at the centre of the other, were simulated in every side state. The width is the widest run of points whose error exceeds the specification's 5% or 2 ps across one slew or one load interval, with its share of that interval, and the worst is the largest error of any point.
+Written by `python doc/probes/issue24/crossover_bands.py --libraries build/old_libraries --out build/bands_old --jobs 3 --source 'those of commit c92bd30, before the crossover splits (git show c92bd30:libraries/ufxtalk_stdcell_CORNER.lib)' --report doc/probes/issue24/crossover_bands_c92bd30.md` (44208 transients). The libraries are those of commit c92bd30, before the crossover splits (git show c92bd30:libraries/ufxtalk_stdcell_CORNER.lib). Each band is the default transition table of one arc and edge at one corner. Cells are the grid cells whose corners do not share one slowest side state. Each such cell is crossed along the axis where the state changes by 3 lines, at 0, 0.5, 1 of the other axis's interval, each with its two ends and 9 even points. Every step between neighbours whose slowest states differ was halved 7 times, and then every step between a miss and a pass in one state 5 times, with every side state simulated at every point. The width is the length of one line from its first to its last point whose error exceeds the specification's 5% or 2 ps, widened by half the step to the next point on each side, the widest on any slew or load line, with its share of that interval. The worst is the largest error of any point.
 
 | corner | cell | arc | table | cells | width in slew | width in load | share of its interval | worst error | at (ns, fF) | ratio to bound |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | sg13g2_a21oi_1 | B1 -> Y | fall_transition | 8 | 0.3111 ns | 1.68 fF | 50% | +30.65 ps (+15.10%) | 1.823, 1.7 | 3.02 |
-| tt | sg13g2_mux2_1 | A0 -> X | rise_transition | 6 | 0 ns | 0 fF | 0% | -7.07 ps (-4.11%) | 2.1963, 31.2 | 0.82 |
-| tt | sg13g2_mux2_1 | A0 -> X | fall_transition | 12 | 0.1867 ns | 5.6 fF | 70% | +15.36 ps (+20.34%) | 1.1075, 11.64 | 4.07 |
-| tt | sg13g2_mux2_1 | A1 -> X | rise_transition | 6 | 0 ns | 0 fF | 0% | -7.08 ps (-4.11%) | 2.1963, 31.2 | 0.82 |
-| tt | sg13g2_mux2_1 | A1 -> X | fall_transition | 12 | 0.1555 ns | 5.6 fF | 70% | +15.35 ps (+20.33%) | 1.1075, 11.64 | 4.07 |
-| tt | sg13g2_mux2_1 | S -> X | rise_transition | 10 | 0.2178 ns | 1.96 fF | 70% | +9.04 ps (+25.37%) | 0.79635, 5.2 | 4.52 |
-| tt | sg13g2_mux2_1 | S -> X | fall_transition | 11 | 0.4978 ns | 6.72 fF | 80% | +17.87 ps (+45.61%) | 2.4452, 5.2 | 8.94 |
-| ss | sg13g2_mux2_1 | A0 -> X | rise_transition | 7 | 0 ns | 0 fF | 0% | -7.86 ps (-3.21%) | 2.1963, 31.2 | 0.64 |
-| ss | sg13g2_mux2_1 | A0 -> X | fall_transition | 10 | 0 ns | 4.48 fF | 80% | +25.06 ps (+21.14%) | 1.5741, 11.64 | 4.23 |
-| ss | sg13g2_mux2_1 | A1 -> X | rise_transition | 7 | 0 ns | 0 fF | 0% | -7.88 ps (-3.22%) | 2.1963, 31.2 | 0.64 |
-| ss | sg13g2_mux2_1 | A1 -> X | fall_transition | 10 | 0 ns | 4.48 fF | 80% | +25.04 ps (+21.12%) | 1.5741, 11.64 | 4.22 |
-| ss | sg13g2_mux2_1 | S -> X | rise_transition | 10 | 0.2489 ns | 1.68 fF | 80% | +12.63 ps (+31.75%) | 1.1075, 2.4 | 6.31 |
-| ss | sg13g2_mux2_1 | S -> X | fall_transition | 9 | 0.4355 ns | 4.48 fF | 80% | -25.71 ps (-21.93%) | 2.1963, 8.84 | 4.39 |
-| ff | sg13g2_a21oi_1 | B1 -> Y | fall_transition | 15 | 0.3111 ns | 0.84 fF | 60% | +23.14 ps (+17.23%) | 1.1075, 2.96 | 3.45 |
-| ff | sg13g2_mux2_1 | A0 -> X | rise_transition | 7 | 0 ns | 1.56 fF | 10% | +6.41 ps (+5.33%) | 2.1963, 32.76 | 1.07 |
-| ff | sg13g2_mux2_1 | A0 -> X | fall_transition | 13 | 0.1244 ns | 5.6 fF | 60% | +8.13 ps (+14.24%) | 1.1075, 11.08 | 2.85 |
-| ff | sg13g2_mux2_1 | A1 -> X | rise_transition | 7 | 0 ns | 0 fF | 0% | +5.42 ps (+4.62%) | 2.1963, 31.2 | 0.92 |
-| ff | sg13g2_mux2_1 | A1 -> X | fall_transition | 14 | 0.1244 ns | 5.6 fF | 60% | +8.12 ps (+14.23%) | 1.1075, 11.08 | 2.85 |
-| ff | sg13g2_mux2_1 | S -> X | rise_transition | 10 | 0.2178 ns | 3.36 fF | 70% | -9.89 ps (-26.19%) | 0.70302, 5.2 | 4.95 |
-| ff | sg13g2_mux2_1 | S -> X | fall_transition | 10 | 0.4978 ns | 8.96 fF | 80% | +15.49 ps (+43.24%) | 2.4452, 9.4 | 7.75 |
+| tt | sg13g2_a21oi_1 | B1 -> Y | fall_transition | 8 | 0.3869 ns | 1.986 fF | 62% | +42.34 ps (+20.87%) | 1.8852, 1.4025 | 4.17 |
+| tt | sg13g2_mux2_1 | A0 -> X | rise_transition | 6 | 0 ns | 1.2 fF | 8% | -10.33 ps (-5.96%) | 2.5074, 29.299 | 1.19 |
+| tt | sg13g2_mux2_1 | A0 -> X | fall_transition | 12 | 0.1871 ns | 6.602 fF | 74% | +15.03 ps (+20.68%) | 0.9519, 11.885 | 4.14 |
+| tt | sg13g2_mux2_1 | A1 -> X | rise_transition | 6 | 0 ns | 1.371 fF | 9% | -10.53 ps (-6.09%) | 2.5074, 29.128 | 1.22 |
+| tt | sg13g2_mux2_1 | A1 -> X | fall_transition | 12 | 0.1862 ns | 6.567 fF | 74% | +15.03 ps (+20.68%) | 0.9519, 11.889 | 4.14 |
+| tt | sg13g2_mux2_1 | S -> X | rise_transition | 10 | 0.2469 ns | 2.192 fF | 79% | +13.29 ps (+43.34%) | 0.861487, 3.8 | 6.65 |
+| tt | sg13g2_mux2_1 | S -> X | fall_transition | 11 | 0.5571 ns | 7.088 fF | 90% | +24.68 ps (+61.32%) | 2.5074, 5.5369 | 12.26 |
+| ss | sg13g2_mux2_1 | A0 -> X | rise_transition | 7 | 0 ns | 0.2163 fF | 1% | -12.45 ps (-5.15%) | 2.5074, 28.982 | 1.03 |
+| ss | sg13g2_mux2_1 | A0 -> X | fall_transition | 10 | 0 ns | 4.093 fF | 73% | +30.86 ps (+22.24%) | 2.5074, 11.417 | 4.45 |
+| ss | sg13g2_mux2_1 | A1 -> X | rise_transition | 7 | 0 ns | 0.518 fF | 3% | -12.92 ps (-5.37%) | 2.5074, 28.702 | 1.07 |
+| ss | sg13g2_mux2_1 | A1 -> X | fall_transition | 10 | 0 ns | 4.075 fF | 73% | +30.67 ps (+22.12%) | 2.5074, 11.391 | 4.42 |
+| ss | sg13g2_mux2_1 | S -> X | rise_transition | 10 | 0.2436 ns | 2.144 fF | 78% | +22.04 ps (+68.46%) | 1.22022, 1 | 11.02 |
+| ss | sg13g2_mux2_1 | S -> X | fall_transition | 9 | 0.4793 ns | 4.419 fF | 79% | -43.10 ps (-37.05%) | 2.5074, 7.16 | 7.41 |
+| ff | sg13g2_a21oi_1 | B1 -> Y | fall_transition | 15 | 0.4032 ns | 0.9991 fF | 71% | +29.80 ps (+20.79%) | 1.263, 2.5498 | 4.16 |
+| ff | sg13g2_mux2_1 | A0 -> X | rise_transition | 7 | 0 ns | 1.444 fF | 9% | +6.55 ps (+5.58%) | 1.8852, 33.881 | 1.12 |
+| ff | sg13g2_mux2_1 | A0 -> X | fall_transition | 13 | 0.1483 ns | 6.042 fF | 69% | +9.32 ps (+16.84%) | 0.9519, 11.902 | 3.37 |
+| ff | sg13g2_mux2_1 | A1 -> X | rise_transition | 7 | 0 ns | 1.115 fF | 7% | +6.36 ps (+5.45%) | 1.8852, 33.552 | 1.09 |
+| ff | sg13g2_mux2_1 | A1 -> X | fall_transition | 14 | 0.1483 ns | 5.963 fF | 69% | +9.38 ps (+16.93%) | 0.9519, 11.942 | 3.39 |
+| ff | sg13g2_mux2_1 | S -> X | rise_transition | 10 | 0.2536 ns | 4.355 fF | 82% | +14.06 ps (+92.53%) | 0.918603, 1 | 7.03 |
+| ff | sg13g2_mux2_1 | S -> X | fall_transition | 10 | 0.5493 ns | 8.715 fF | 89% | +31.73 ps (+77.71%) | 2.5074, 11.898 | 15.54 |
