@@ -7,7 +7,7 @@ from ..characterise.fields import DeckFields
 from ..characterise.nldm import COMBINATIONAL, DEFAULT, arc_simulator, candidates, sides_of
 from ..characterise.playback import error_ratio
 from ..characterise.sample import library_arcs, timing_groups_of, when_of
-from ..characterise.table import bilinear
+from ..characterise.table import bilinear, slowest_state
 from ..errors import CharacterisationError
 from .kit_tables import table_arrays
 
@@ -241,7 +241,8 @@ def _arc_bands(runner, kit, corner, header, library, cell, output, related, shar
             measured.update(simulator(missing))
 
     def slowest_of(numbers, edge):
-        return lambda point: max(numbers, key=lambda number: (measured[point][(number, f"cell_{edge}")], -number))
+        delays = [(number, f"cell_{edge}") for number in numbers]
+        return lambda point: numbers[slowest_state(measured[point], delays)]
 
     def sample_of(numbers, edge, table):
         index_1, index_2, values = table
@@ -259,16 +260,13 @@ def _arc_bands(runner, kit, corner, header, library, cell, output, related, shar
         sample = sample_of(numbers, edge, default)
         for line in lines:
             tracks.append(Track(line, slowest_of(numbers, edge), lambda point, sample=sample: sample(point).ratio > 1.0))
-            owners.append(sample)
+            owners.append((edge, sample))
     points = trace(tracks, simulate)
 
-    bands, number = [], 0
+    bands = []
     for edge, numbers, default, found, lines in wanted:
-        measured_lines = []
-        for line in lines:
-            sample = owners[number]
-            measured_lines.append((line, [sample(point) for point in sorted(points[number])]))
-            number += 1
+        measured_lines = [(track.line, [sample(point) for point in sorted(found_points)])
+                          for track, (owner, sample), found_points in zip(tracks, owners, points) if owner == edge]
         bands.append(band_of(corner.name, cell, related, output, f"{edge}_transition", len(found), measured_lines))
     return bands
 
